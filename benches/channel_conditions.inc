@@ -4,5 +4,5 @@
 .include control_buffers.inc
 
 * the channel, loaded by the ADC
-Xdut in vcasc vref vdump ibias rst swin flip strobe c0 c1 c2 c3 f0 f1 f2 f3 out dec vdd 0 vsss fcf_channel
+Xdut in vcasc vref vdump ibias rst swin flip strobe bias_fast c0 c1 c2 c3 f0 f1 f2 f3 out dec vdd 0 vsss fcf_channel
 Cload out 0 0.5p

@@ -12,3 +12,4 @@ Xbuf_f0 f0_drive 0 0 vlogic vlogic f0 sky130_fd_sc_hd__buf_2
 Xbuf_f1 f1_drive 0 0 vlogic vlogic f1 sky130_fd_sc_hd__buf_2
 Xbuf_f2 f2_drive 0 0 vlogic vlogic f2 sky130_fd_sc_hd__buf_2
 Xbuf_f3 f3_drive 0 0 vlogic vlogic f3 sky130_fd_sc_hd__buf_2
+Xbuf_fast fast_drive 0 0 vlogic vlogic bias_fast sky130_fd_sc_hd__buf_2

@@ -27,13 +27,13 @@ aclock_in [clk rst_n trim dec] [clk_d rst_n_d trim_d dec_d] to_logic
 
 * sequencer
 asequencer [clk_d rst_n_d trim_d dec_d]
-+ [rst_d swin_d flip_d strobe_d c3_d c2_d c1_d c0_d f3_d f2_d f1_d f0_d done_d sample_d]
++ [rst_d swin_d flip_d strobe_d c3_d c2_d c1_d c0_d f3_d f2_d f1_d f0_d done_d sample_d fast_d]
 + sequencer
 .model sequencer d_cosim simulation="$ROOT/build/cosim/fcf_ctrl_cosim.so" delay=300p
 
 * bridges out of the logic
-adrive [rst_d swin_d flip_d strobe_d c3_d c2_d c1_d c0_d f3_d f2_d f1_d f0_d done_d sample_d]
-+ [rst_l swin_l flip_l strobe_l c3_l c2_l c1_l c0_l f3_l f2_l f1_l f0_l done_l sample_l]
+adrive [rst_d swin_d flip_d strobe_d c3_d c2_d c1_d c0_d f3_d f2_d f1_d f0_d done_d sample_d fast_d]
++ [rst_l swin_l flip_l strobe_l c3_l c2_l c1_l c0_l f3_l f2_l f1_l f0_l done_l sample_l fast_l]
 + to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 
@@ -93,6 +93,10 @@ cload_sample sample 0 20f
 .meas tran rst_after_sample_ns param='reset_delay*1e9'
 .meas tran unflip_after_rst_ns param='unflip_delay*1e9'
 .meas tran frame_ns param='frame_period*1e9'
+
+* filter bypass released on the first clock edge after reset
+.meas tran fast_release trig v(rst_n) val={vdd/2} rise=1 targ v(fast_l) val={vdd/2} fall=1
+.meas tran fast_after_release_ns param='fast_release*1e9'
 
 * trim length and final codes
 .meas tran trim_length trig v(rst_n) val={vdd/2} rise=1 targ v(done) val={vdd/2} rise=1

@@ -1,27 +1,30 @@
 * Flip network switch resistance
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../cells/fcf_flip.spice
+.include ../cells/fcf_core.spice
+.include ../cells/fcf_ota.spice
+.include ../cells/fcf_flip_drive.spice
 .param vdd=1.8 vref=1.15
 
-* flipped and in reset, so 10 uA runs fb -> bottom -> reset -> top -> sum
+* flipped and in reset, with the OTA unbiased, so 10 uA runs out -> bottom -> reset -> top -> sum
 Vdd vdd 0 {vdd}
 Vsum sum 0 {vref}
-Ifb 0 fb 10u
+Iout 0 out 10u
 Vdump vdump 0 {vref}
 Visig isig 0 {vref}
 Vrst rst 0 {vdd}
 Vswin swin 0 0
 Vflip flip 0 {vdd}
-Xdut isig vdump sum fb rst swin flip vdd 0 fcf_flip
+Xdrive rst swin flip phu phu_b phf phf_b rstn rstp phs phs_b phd phd_b vdd 0 fcf_flip_drive
+Xdut isig vdump vref sum sum out 0 phu phu_b phf phf_b rstn rstp phs phs_b phd phd_b vdd 0 fcf_core
 
 .control
 op
-let r_fb_bot = (v(fb) - v(xdut.bot)) / 10u
+let r_out_bot = (v(out) - v(xdut.bot)) / 10u
 let r_reset = (v(xdut.bot) - v(xdut.top)) / 10u
 let r_top_sum = (v(xdut.top) - v(sum)) / 10u
-let r_flip_pair = r_fb_bot + r_top_sum
-print r_fb_bot r_top_sum r_flip_pair r_reset
+let r_flip_pair = r_out_bot + r_top_sum
+print r_out_bot r_top_sum r_flip_pair r_reset
 .endc
 
 .end

@@ -1,7 +1,6 @@
 * Loop gain of the integrating configuration
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../netlist/fcf_core.spice
 .param vdd=1.8 vref=1.15 isensor=65u in_reset=0 in_window=0
 
 .include composed_blocks.inc

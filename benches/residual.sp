@@ -41,6 +41,12 @@ let error_minus = abs(minus - zero) * 1000
 echo "error_mv = $&error_plus"
 echo "error_mv = $&error_minus"
 
+* part that follows the residual's sign, and part that does not
+let odd_mv = (plus - minus) * 500
+let even_mv = ((plus + minus) / 2 - zero) * 1000
+echo "odd_mv = $&odd_mv"
+echo "even_mv = $&even_mv"
+
 * the same at the end of window 2, where the OTA still lags the ramp
 meas tran plus_edge find v(out) at=390n
 meas tran zero_edge find v(out) at=610n

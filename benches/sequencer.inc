@@ -2,7 +2,8 @@
 
 * 100 MHz clock, gated by run so that a bench can hold a phase
 Vclock clock_free 0 PULSE(0 {vdd} 5n 0.1n 0.1n 4.9n 10n)
-Vrst_n rst_n 0 PWL(0 0 22n 0 22.1n {vdd})
+.param reset_release=22n
+Vrst_n rst_n 0 PWL(0 0 {reset_release} 0 {reset_release + 0.1n} {vdd})
 Vtrim trim 0 {vdd}
 
 * into the logic
@@ -13,12 +14,12 @@ aclock_gate [clock_free_d run_d] clock_d clock_gate
 
 * sequencer
 asequencer [clock_d rst_n_d trim_d dec_d]
-+ [rst_d swin_d flip_d strobe_d c3_d c2_d c1_d c0_d f3_d f2_d f1_d f0_d done_d sample_d]
++ [rst_d swin_d flip_d strobe_d c3_d c2_d c1_d c0_d f3_d f2_d f1_d f0_d done_d sample_d fast_d]
 + sequencer
 .model sequencer d_cosim simulation="$ROOT/build/cosim/fcf_ctrl_cosim.so" delay=300p
 
 * out of the logic, into the kit buffers
-ato_analog [rst_d swin_d flip_d strobe_d c3_d c2_d c1_d c0_d f3_d f2_d f1_d f0_d done_d sample_d]
-+ [rst_drive swin_drive flip_drive strobe_drive c3_drive c2_drive c1_drive c0_drive f3_drive f2_drive f1_drive f0_drive done sample]
+ato_analog [rst_d swin_d flip_d strobe_d c3_d c2_d c1_d c0_d f3_d f2_d f1_d f0_d done_d sample_d fast_d]
++ [rst_drive swin_drive flip_drive strobe_drive c3_drive c2_drive c1_drive c0_drive f3_drive f2_drive f1_drive f0_drive done sample fast_drive]
 + to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p

@@ -22,7 +22,7 @@ Rf1 0 f1 100
 Rf2 0 f2 100
 Rf3 high f3 100
 
-Xsink isig ib_sink c0 c1 c2 c3 f0 f1 f2 f3 vdd 0 vsss fcf_sink
+Xsink isig ib_sink 0 c0 c1 c2 c3 f0 f1 f2 f3 vdd 0 vsss fcf_sink
 
 .control
 set num_threads=1

@@ -34,7 +34,7 @@ Xbuffer_f1 f1_in 0 0 vdd vdd f1 sky130_fd_sc_hd__buf_2
 Xbuffer_f2 f2_in 0 0 vdd vdd f2 sky130_fd_sc_hd__buf_2
 Xbuffer_f3 f3_in 0 0 vdd vdd f3 sky130_fd_sc_hd__buf_2
 
-Xsink isig ib_sink c0 c1 c2 c3 f0 f1 f2 f3 vdd 0 vsss fcf_sink
+Xsink isig ib_sink 0 c0 c1 c2 c3 f0 f1 f2 f3 vdd 0 vsss fcf_sink
 
 .control
 set num_threads=1

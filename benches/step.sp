@@ -12,6 +12,7 @@ Vflip_drive flip_drive 0 PWL(0 {vdd} 10n {vdd} 10.2n 0 100n 0 100.2n {vdd} 230n 
 Vswin_drive swin_drive 0 PWL(0 0 40n 0 40.2n {vdd} 90n {vdd} 90.2n 0 120n 0 120.2n {vdd} 170n {vdd} 170.2n 0
 + 260n 0 260.2n {vdd} 310n {vdd} 310.2n 0 340n 0 340.2n {vdd} 390n {vdd} 390.2n 0 1190n 0 1190.2n {vdd})
 Vstrobe_drive strobe_drive 0 0
+Vfast_drive fast_drive 0 0
 
 * full scale, 16 uA through window 2 of both frames
 Isignal 0 in PWL(0 0 105n 0 107n 16u 193n 16u 195n 0 325n 0 327n 16u 413n 16u 415n 0)

@@ -35,20 +35,4 @@ Xload out ib vdd vdd sky130_fd_pr__pfet_01v8 w=144 l=1 nf=48 ad=20.88 as=21.75 p
 Xzero first miller vss sky130_fd_pr__res_high_po w=1.41 l=5 $ 1.4 kohm puts the zero near the second pole
 Xmiller miller out sky130_fd_pr__cap_mim_m3_1 w=19 l=19 $ 0.73 pF, bottom plate on the output
 
-* estimated wire loads
-Cw_inp inp vss 5f
-Cw_inn inn vss 5f
-Cw_out out vss 30f
-Cw_ib ib vss 10f
-Cw_tail tail vss 5f
-Cw_fold_p fold_p vss 8f
-Cw_fold_n fold_n vss 8f
-Cw_first first vss 8f
-Cw_mirror mirror vss 8f
-Cw_first_source first_source vss 4f
-Cw_mirror_source mirror_source vss 4f
-Cw_miller miller vss 5f
-Cw_vbn vbn vss 4f
-Cw_vbn_cascode vbn_cascode vss 4f
-Cw_vbp_cascode vbp_cascode vss 4f
 .ends

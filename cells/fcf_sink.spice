@@ -1,5 +1,5 @@
 * Bias current sink DAC
-.subckt fcf_sink isig ib_sink c0 c1 c2 c3 f0 f1 f2 f3 vdd vss vsss
+.subckt fcf_sink isig ib_sink bias_fast c0 c1 c2 c3 f0 f1 f2 f3 vdd vss vsss
 
 * replica branch
 Xreplica_switch ib_sink vdd replica_drain vss sky130_fd_pr__nfet_01v8 w=2.67 l=0.3 nf=1 ad=0.7743 as=0.7743 pd=5.92 ps=5.92 $ branch switch density, so the replica cascode sees the branches' drain voltage
@@ -15,6 +15,14 @@ Xfilter_r2 filter_1 filter_2 vss sky130_fd_pr__res_high_po w=0.35 l=268 $ filter
 Xfilter_r3 filter_2 filter_3 vss sky130_fd_pr__res_high_po w=0.35 l=268 $ filter unit
 Xfilter_r4 filter_3 cascode_gate vss sky130_fd_pr__res_high_po w=0.35 l=268 $ filter unit
 Xfilter_cap vsss cascode_gate vsss vss sky130_fd_pr__nfet_01v8 w=240 l=5 nf=12 ad=34.8 as=40.6 pd=243.5 ps=284.1 $ 10 pF in inversion puts the pole at 15 kHz, so the line adds about 5% to the DAC noise at 1 MHz
+
+* filter bypass at power-up
+* The replica's 10 uA alone takes over 1 us to charge the 10 pF, and the 1.07 Mohm would
+* stretch that to tens of microseconds, so the logic shorts the filter while it is held in reset.
+Xfast_invert_n fast_inverted bias_fast vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
+Xfast_invert_p fast_inverted bias_fast vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet for a centred threshold
+Xbypass_n ib_sink bias_fast cascode_gate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ conducts while the line is still low
+Xbypass_p ib_sink fast_inverted cascode_gate vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ conducts near the 1.3 V line; a few kohm against 1 Mohm
 
 * coarse bit 3, 60 uA
 Xc3_invert_n c3_inverted c3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
@@ -115,6 +123,8 @@ Xf0_r8 f0_7 vsss vss sky130_fd_pr__res_high_po w=0.69 l=264 $ fine unit
 * estimated wire loads
 Cwire_isig isig vss 10f
 Cwire_ib_sink ib_sink vss 5f
+Cwire_bias_fast bias_fast vss 2f
+Cwire_fast_inverted fast_inverted vss 1f
 Cwire_gate cascode_gate vss 20f
 Cwire_replica_drain replica_drain vss 1f
 Cwire_replica_source replica_source vss 2f

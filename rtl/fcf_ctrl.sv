@@ -12,7 +12,8 @@ module fcf_ctrl (
     output logic [3:0] coarse,
     output logic [3:0] fine,
     output logic       done,
-    output logic       sample
+    output logic       sample,
+    output logic       bias_fast
 );
 
     typedef enum logic [2:0] {
@@ -48,6 +49,14 @@ module fcf_ctrl (
     logic [3:0] fine_decided;
     assign coarse_decided = dec ? coarse : coarse & ~step_bit;
     assign fine_decided   = dec ? fine : fine & ~step_bit;
+
+    // Bias line filter bypassed while the logic is held in reset
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            bias_fast <= 1'b1;
+        else
+            bias_fast <= 1'b0;
+    end
 
     // Set each output on the edge that enters its cycle. Every output is
     // then a flop, so the analog switches never see a glitch.

@@ -9,14 +9,14 @@
 // | control_in bit | 3   | 2     | 1    | 0   |
 // | signal         | clk | rst_n | trim | dec |
 //
-// | d_cosim output  | 0   | 1    | 2    | 3      | 4 to 7      | 8 to 11   | 12   | 13     |
-// |-----------------|-----|------|------|--------|-------------|-----------|------|--------|
-// | control_out bit | 13  | 12   | 11   | 10     | 9 to 6      | 5 to 2    | 1    | 0      |
-// | signal          | rst | swin | flip | strobe | coarse[3:0] | fine[3:0] | done | sample |
+// | d_cosim output  | 0   | 1    | 2    | 3      | 4 to 7      | 8 to 11   | 12   | 13     | 14        |
+// |-----------------|-----|------|------|--------|-------------|-----------|------|--------|-----------|
+// | control_out bit | 14  | 13   | 12   | 11     | 10 to 7     | 6 to 3    | 2    | 1      | 0         |
+// | signal          | rst | swin | flip | strobe | coarse[3:0] | fine[3:0] | done | sample | bias_fast |
 
 module fcf_ctrl_cosim (
     input  logic [3:0]  control_in,
-    output logic [13:0] control_out
+    output logic [14:0] control_out
 );
 
     logic       rst;
@@ -27,22 +27,24 @@ module fcf_ctrl_cosim (
     logic [3:0] fine;
     logic       done;
     logic       sample;
+    logic       bias_fast;
 
     fcf_ctrl sequencer (
-        .clk    (control_in[3]),
-        .rst_n  (control_in[2]),
-        .trim   (control_in[1]),
-        .dec    (control_in[0]),
-        .rst    (rst),
-        .swin   (swin),
-        .flip   (flip),
-        .strobe (strobe),
-        .coarse (coarse),
-        .fine   (fine),
-        .done   (done),
-        .sample (sample)
+        .clk       (control_in[3]),
+        .rst_n     (control_in[2]),
+        .trim      (control_in[1]),
+        .dec       (control_in[0]),
+        .rst       (rst),
+        .swin      (swin),
+        .flip      (flip),
+        .strobe    (strobe),
+        .coarse    (coarse),
+        .fine      (fine),
+        .done      (done),
+        .sample    (sample),
+        .bias_fast (bias_fast)
     );
 
-    assign control_out = {rst, swin, flip, strobe, coarse, fine, done, sample};
+    assign control_out = {rst, swin, flip, strobe, coarse, fine, done, sample, bias_fast};
 
 endmodule

@@ -47,7 +47,6 @@ def deck(header, netlist, in_window):
     return f"""* Frame noise
 .include "{header}"
 .include "{netlist}"
-.include "{ROOT}/netlist/fcf_core.spice"
 .param vref=1.15 isensor={SENSOR} in_reset=0 in_window=0
 .include "{ROOT}/benches/composed_blocks.inc"
 {code_sources}

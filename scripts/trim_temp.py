@@ -23,6 +23,7 @@ Vrst_drive rst_drive 0 {{vdd}}
 Vswin_drive swin_drive 0 0
 Vflip_drive flip_drive 0 0
 Vstrobe_drive strobe_drive 0 0
+Vfast_drive fast_drive 0 0
 {sources}
 
 .control
