@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/fcf.toml
 
-.PHONY: all setup frame unit test signoff blocks ota-gain comparator-offset clean
+.PHONY: all setup frame unit test signoff blocks ota-gain comparator-offset mismatch clean
 
 all: cosim
 
@@ -44,6 +44,15 @@ ota-gain: setup
 # Comparator offset over 20 fixed mismatch seeds
 comparator-offset: setup
 	signoff sim $(CONFIG) comparator --corner tt --samples 20
+
+# Rest level and comparator offset in the channel, 20 fixed mismatch seeds
+mismatch: setup
+	signoff sim $(CONFIG) offsets --corner tt --samples 20
+
+# Filter core layout, drawn in Magic from the kit's device generators
+layout:
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/fcf_core.tcl < /dev/null > magic.log 2>&1
 
 clean:
 	rm -rf build spec

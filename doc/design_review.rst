@@ -99,3 +99,36 @@ bench or run that now covers it. A run named here as not built yet is listed in 
        ``sample``, 40 ns after window 2 closes, and ``rst`` rises one cycle later
      - ``cosim_smoke`` with its own rows ``sample_edge`` (``sample_after_window2_ns``) and
        ``reset_after_sample`` (``rst_after_sample_ns``)
+   * - 13
+     - After a 1 us supply ramp, with the logic's reset released 0.24 us later, the trim ended at
+       coarse 1111 and fine 1111, because the sink's filtered cascode line was still at 0.46 V of
+       its 1.3 V at 2.7 us
+     - High
+     - A switch across the filter is held on by ``bias_fast`` while the logic is in reset. With
+       the filter bypassed the line settles with the replica's 0.7 us time constant, so the
+       datasheet's power-up sequence holds ``rst_n`` low for 8 us after the ramp
+     - ``powerup`` bench and its own row ``powerup`` at every corner (line error at the release
+       printed as ``line_error_mv``); ``cosim_smoke`` prints ``fast_after_release_ns``
+   * - 14
+     - The residual row read 7.3 mV for +3 uA and 4.3 mV for -3 uA at ff_cold. A part follows the
+       residual's sign (top plate parasitic) and a part keeps its sign (switch charge that depends
+       on the plate's voltage), and drawing adds top plate capacitance
+     - High
+     - The top plate gates have 1 um nfets, which no longer reach cut-off near 1.3 V. A 15 fF MIM
+       from ``out`` to ``sum`` (half the top plate's parasitic) returns the charge that the
+       parasitic brings to ``sum`` at the flip. At most 1.7 mV at every corner on the schematic
+     - ``residual`` bench at every corner on the extracted core, with the two parts printed as
+       ``odd_mv`` and ``even_mv``
+   * - 15
+     - The reset phase at ss_cold settled in 34.3 ns of 40, with a 3.6 ns tail from the reset
+       switch and Cf, before any layout load
+     - Medium
+     - Reset pfet of 10 um and nfet of 4 um. 15.8 ns at ss_cold on the schematic
+     - ``step`` and ``frame`` benches at every corner on the extracted core
+   * - 16
+     - Only fcf_core is drawn, so the wiring of the break-before-make drivers and the phase
+       lines into the core is not extracted
+     - Low
+     - The phase generators and gate drivers form their own leaf, fcf_flip_drive, which stays a
+       schematic with estimated wire loads of 4 to 8 fF on every phase line
+     - Every channel bench simulates fcf_flip_drive beside the extracted core

@@ -13,8 +13,9 @@ where Q is the signal current integrated over the second window. The output rest
 | Bias | fcf_bias | nfet mirror from the 10 uA `ibias` current, pfet mirror for the sink replica |
 | Input cascode | fcf_cascode | 96/0.18 pfet in its own n-well tied to `in` |
 | Bias-current sink | fcf_sink | 4-bit coarse DAC (7.5 uA), 4-bit fine DAC (0.6 uA), res_high_po units under nfet cascodes, replica-set cascode line |
-| OTA | fcf_ota | Folded-cascode stage with an nfet pair, common-source output stage, Miller compensation, about 455 uA |
-| Flip network | fcf_flip | Cf, four flip transmission gates, reset switch, input steering, break-before-make drivers |
+| OTA | fcf_ota | Folded-cascode stage with an nfet pair, common-source output stage, Miller compensation, about 455 uA. Part of fcf_core |
+| Filter core | fcf_core | The OTA, Cf, a 15 fF top plate compensation capacitor, four flip transmission gates, the reset switch and the input steering. Drawn in Magic and simulated from its extraction |
+| Flip drivers | fcf_flip_drive | Break-before-make phase generators and gate drivers for fcf_core |
 | Comparator | fcf_comparator | Resistor-loaded preamplifier with a res_high_po tail from the supply, StrongARM, NAND SR latch |
 | Control | fcf_ctrl | Frame sequencer and binary-search trim, SystemVerilog |
 
@@ -28,6 +29,7 @@ where Q is the signal current integrated over the second window. The output rest
 | vdump | input | 1.15 V | Takes the input current outside the windows |
 | ibias | input | 10 uA | Bias current, sunk into the cell |
 | rst, swin, flip, strobe | input | 1.8 V logic | From fcf_ctrl |
+| bias_fast | input | 1.8 V logic | From fcf_ctrl. High while the logic is held in reset, and bypasses the filter of the sink's bias line |
 | c3..c0, f3..f0 | input | 1.8 V logic | Coarse and fine sink codes, MSB first |
 | out | output | 0.24 to 1.3 V | Filter output, drives the ADC (0.5 pF). 0.35 V at full scale with a nominal Cf |
 | dec | output | 1.8 V logic | 1 while `out` is below `vref` at the strobe |
@@ -48,12 +50,23 @@ The control logic runs from a 100 MHz clock. A frame is 22 cycles (220 ns, 4.55 
 
 The ADC samples `out` on the rising edge of `sample`, 40 ns after window 2 closes, and `rst` rises 10 ns later. Both windows come from the same register, so they are equally long.
 
+## Power-up
+
+The sink's cascode line is filtered by 1.07 Mohm and 10 pF, so it must be charged before the first trim step. While `rst_n` is low, fcf_ctrl holds `bias_fast` high and the filter is bypassed. The line then follows the sink's replica, which settles with a time constant of about 0.7 us. To power up, you follow these steps:
+
+1. Hold `rst_n` low.
+2. Ramp vdd, and bring up `ibias`, `vref`, `vdump` and `vcasc` with it.
+3. Keep `rst_n` low for at least 8 us after vdd, `ibias` and the references are within range.
+4. Release `rst_n`. `bias_fast` falls on the next clock edge, and the trim or the frames start.
+
+A reset of the logic later on needs no wait, because the line stays charged. The `powerup` bench runs this sequence at every corner with a 1 us ramp. The line is within 0.1 mV of its final value at the release, and the trim that follows meets the residual limit (see the README).
+
 ## Trim procedure
 
 The sink must match the sensor's bias current of each pixel to within 1 uA. You run the trim on the tester with the sensor biased and no signal:
 
 1. Bias the sensor and hold it dark.
-2. Hold `trim` high and release `rst_n`.
+2. Hold `trim` high and release `rst_n`, at least 8 us after power-up.
 3. Wait for `done`, 104 cycles (1.04 us) after the first clock edge with `rst_n` high.
 4. Read `coarse` and `fine` from fcf_ctrl and store them for the pixel. Frames run with these codes from then on.
 

@@ -18,6 +18,9 @@ Each entry is a failure met while the first cut was designed, with its cause and
 
 | Failure | Cause | Fix |
 |---|---|---|
+| The residual row read 7.3 mV at ff_cold (+3 uA) and 4.3 mV (-3 uA), against 6 mV | Two parts. The part that follows the residual's sign (5.8 mV) is the top plate's parasitic, about 27 fF, whose charge joins `sum` at the flip. The part that keeps its sign (1.5 mV) is the channel charge of the top plate gates' 4 um nfets, which are near cut-off with the plate at 1.3 V | 1 um nfets on the top plate gates (even part 0.5 mV at ff_cold), and a 15 fF MIM from `out` to `sum`, half the parasitic, which returns the same charge at the flip. `residual` prints both parts (`odd_mv`, `even_mv`); at most 1.7 mV at every corner on the schematic |
+| The compensation capacitor was first tried at 3.5 and 4 um square | Over-compensation, the odd part turned to -3.3 and -5.7 mV at ff_cold | 2.7 um square (odd part -0.04 mV at ff_cold, -1.6 mV at ss_hot) |
+| The reset phase settled in 34.3 ns of 40 at ss_cold, after a 78 mV overshoot | The 5 um reset pfet, 3.2 kohm with Cf, left a 3.6 ns tail | 10 um pfet in two fingers and a 4 um nfet, 15.8 ns at ss_cold on the schematic |
 | Two flip gates in series measured 2.8 kohm at ss, 1.71 V, -20 C with 12 um pfets, over the 2.6 kohm budget | Near 1.15 V only the pfet conducts, and its body sits at vdd. The plan's 11 kohm um held at tt, not at ss_cold | 16 um pfets in two fingers, the shared drain on the Cf side. 2.1 kohm at ss_cold (``flip_switch`` bench) |
 
 ## Sink and cascode
@@ -27,6 +30,8 @@ Each entry is a failure met while the first cut was designed, with its cause and
 | Fine bit 3 ran 18% high at ss_cold | With nf > 1 ngspice picks the model bin from the total width but evaluates the finger width, and 2 x 2.4 um fell in another bin | One-finger cascodes, and nf > 1 only where both widths share a bin |
 | The cascode put 134 fF on isig (197 fF at ff_hot) | The sensor's 1 pF seen through a gm ro of about 8.5 at L = 0.15 | L = 0.18 and W = 96 um, 70 fF (98 fF at ff_hot) |
 | The input time constant is 2.9 to 3.95 ns at 20 uA against the plan's 2.5 ns | A pfet of the kit reaches at most about 17.5 gm/Id at 20 uA, so 1 pF alone gives 2.9 ns | None yet. The signal step comes in the flattop, 25 ns (seven time constants) before window 2 opens, so the frame rows do not see it |
+| After a 1 us supply ramp with the logic's reset released 0.24 us later, the trim ended at coarse 1111 and fine 1111 | The sink's cascode line is filtered by 1.07 Mohm and 10 pF, and was at 0.46 V of its 1.3 V at 2.7 us | A bypass switch across the filter, held on by `bias_fast` while the logic is in reset |
+| With the bypass and the reset released 2 us after the ramp, the line was still 12 mV (tt) to 19 mV (ss_cold) low, and kept rising after the trim | With the filter bypassed, the line follows the replica's diode node, whose impedance is mostly the replica's 60 kohm of resistors. With 10 pF that is a 0.7 us time constant | The power-up sequence holds `rst_n` low 8 us after the ramp. The `powerup` bench reads the line within 0.1 mV of its final value at the release |
 | isig capacitance of the sink reached 67 fF at ff_hot | The steering switch runs in triode there | Kept L = 0.3, because L = 0.15 switches put the c0 cascode in triode at ss_cold |
 | A point read of the sink current moved by 0.02 to 0.09 uA with the time step | Trapezoidal ringing in the source current | The benches average over 50 ns |
 
