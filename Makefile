@@ -2,8 +2,9 @@
 
 PYTHON ?= python3
 CONFIG := signoff/fcf.toml
+CONFIGS := signoff/fcf.toml signoff/fcf_core.toml
 
-.PHONY: all setup frame unit test signoff blocks ota-gain comparator-offset mismatch clean
+.PHONY: all setup frame unit test signoff blocks ota-gain comparator-offset mismatch layout layout-plot clean
 
 all: cosim
 
@@ -28,8 +29,8 @@ unit: setup all
 # Everything CI runs
 test: unit signoff
 
-signoff: setup all
-	signoff run $(CONFIG)
+signoff: setup all layout
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # Block benches at typical
 BLOCK_BENCHES := ota_gain ota_loop ota_step ota_bias flip_switch sink_dac sink_step sink_noise cascode comparator cosim_smoke
@@ -51,8 +52,13 @@ mismatch: setup
 
 # Filter core layout, drawn in Magic from the kit's device generators
 layout:
+	rm -rf build/layout
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/fcf_core.tcl < /dev/null > magic.log 2>&1
+
+# Picture of the core layout for the documents
+layout-plot: layout
+	$(PYTHON_EXE) scripts/plot_layout.py build/layout/fcf_core.gds doc/fcf_core_layout.png --width 1200
 
 clean:
 	rm -rf build spec

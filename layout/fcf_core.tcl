@@ -1,0 +1,956 @@
+# Filter core layout
+
+# Switch sizes: total width, length, fingers (um), as in the core schematic
+set switch(top_n)    {1 0.15 1}
+set switch(top_p)    {16 0.15 2}
+set switch(bottom_n) {4 0.15 1}
+set switch(bottom_p) {16 0.15 2}
+set switch(reset_n)  {4 0.15 1}
+set switch(reset_p)  {10 0.15 2}
+set switch(steer_n)  {0.65 0.15 1}
+set switch(steer_p)  {2 0.15 1}
+
+# Feedback and compensation capacitor sides (um)
+set cf_side 22.2
+set compensation_side 2.45
+
+# OTA sizes: total width, length, fingers (um), as in the OTA schematic
+set ota(reference)      {6 1 2}
+set ota(tail_feed)      {3 1 1}
+set ota(cascode_feed)   {3 1 1}
+set ota(tail_unit)      {2 1 1}
+set ota(cascode_sink)   {2 1 1}
+set ota(cascode_p_bias) {1 1.5 1}
+set ota(cascode_n_bias) {1 6 1}
+set ota(tail)           {32 1 16}
+set ota(input)          {10 0.5 1}
+set ota(source)         {60 1 20}
+set ota(cascode_p)      {60 0.3 6}
+set ota(cascode_n)      {12 0.5 2}
+set ota(mirror)         {12 1 2}
+set ota(driver)         {40 0.3 4}
+set ota(load)           {144 1 48}
+set ota(zero)           {1.41 5}
+set ota(miller)         {19 19}
+
+# Drawing helpers, in um on the 5 nm grid
+
+proc on_grid {v} { expr {round($v * 200.0) / 200.0} }
+proc um {v} { return "[format %.3f [on_grid $v]]um" }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# Draw a straight wire between two centre points, ends extended by half its width
+proc seg {layer x1 y1 x2 y2 {w 0.37}} {
+    set h [expr {$w / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $h}] [expr {min($y1, $y2) - $h}] \
+        [expr {max($x1, $x2) + $h}] [expr {max($y1, $y2) + $h}]
+}
+
+# Draw a via (1: m1-m2, 2: m2-m3, 3: m3-m4) centred on a point, with square landings
+proc cut {level x y} {
+    set size [dict get {1 0.26 2 0.28 3 0.32} $level]
+    set pads [dict get {1 {metal1 0.26 0.32 metal2 0.26 0.32} 2 {metal2 0.37 0.37 metal3 0.37 0.37} 3 {metal3 0.37 0.37 metal4 0.37 0.37}} $level]
+    foreach {layer w h} $pads {
+        rect $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
+    }
+    set h [expr {$size / 2.0}]
+    rect via$level [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# Read the rectangles of a generated cell from its .mag file
+proc read_cell {def} {
+    set file [open $def.mag]
+    set layer ""
+    set shapes [dict create]
+    set bbox {1e9 1e9 -1e9 -1e9}
+    while {[gets $file line] >= 0} {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} { continue }
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
+            set r [list [expr {$a * 0.005}] [expr {$b * 0.005}] [expr {$c * 0.005}] [expr {$d * 0.005}]]
+            dict lappend shapes $layer $r
+            if {$layer ne "checkpaint"} {
+                lassign $bbox x1 y1 x2 y2
+                set bbox [list [expr {min($x1, [lindex $r 0])}] [expr {min($y1, [lindex $r 1])}] \
+                    [expr {max($x2, [lindex $r 2])}] [expr {max($y2, [lindex $r 3])}]]
+            }
+        }
+    }
+    close $file
+    dict set shapes bbox $bbox
+    return $shapes
+}
+
+# Place a generated cell so that its own origin lands on (x, y)
+proc place_origin {name shapes x y} {
+    lassign [dict get $shapes bbox] x1 y1
+    select cell $name
+    move to [um [expr {$x + $x1}]] [um [expr {$y + $y1}]]
+}
+
+# Place a transistor: bbox left edge at x, diffusion contacts centred on y
+proc mos {name model size x y {contacts {topc 1 botc 0}}} {
+    global dev
+    lassign $size w l nf
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__$model $name w [expr {$w / double($nf)}] l $l nf $nf \
+        guard 0 {*}$contacts
+    set def [instance list celldef $name]
+    writeall force $def
+    set shapes [read_cell $def]
+    set layer [expr {[string match n* $model] ? "ndiffc" : "pdiffc"}]
+    set stripes [lsort -real -index 0 [dict get $shapes $layer]]
+    lassign [lindex $stripes 0] - cy1 - cy2
+    lassign [dict get $shapes bbox] bx1 by1 bx2 by2
+    set ox [on_grid [expr {$x - $bx1}]]
+    set oy [on_grid [expr {$y - ($cy1 + $cy2) / 2.0}]]
+    place_origin $name $shapes $ox $oy
+    set dev($name,sd) {}
+    foreach r $stripes {
+        lappend dev($name,sd) [expr {$ox + ([lindex $r 0] + [lindex $r 2]) / 2.0}]
+    }
+    set dev($name,lo) [expr {$oy + $cy1}]
+    set dev($name,hi) [expr {$oy + $cy2}]
+    set dev($name,pads) {}
+    foreach r [lsort -real -index 0 [dict get $shapes polycont]] {
+        lassign $r px1 py1 px2 py2
+        lappend dev($name,pads) [list [expr {$ox + ($px1 + $px2) / 2.0}] [expr {$oy + ($py1 + $py2) / 2.0}] \
+            [expr {($px2 - $px1) / 2.0 + 0.06}]]
+    }
+    set dev($name,box) [list [expr {$ox + $bx1}] [expr {$oy + $by1}] [expr {$ox + $bx2}] [expr {$oy + $by2}]]
+    return [expr {$ox + $bx2}]
+}
+
+# Stripe position, height at a fraction of the stripe, finger pad
+proc sx {name k} { global dev; lindex $dev($name,sd) $k }
+proc sy {name frac} {
+    global dev
+    on_grid [expr {$dev($name,lo) + $frac * ($dev($name,hi) - $dev($name,lo))}]
+}
+proc pad {name k} { global dev; lindex $dev($name,pads) $k }
+proc bbox {name} { global dev; return $dev($name,box) }
+
+# Join stripes on metal2 at height y through vias; the wire may run on to x_from and x_to
+proc strap {name stripes y {x_from {}} {x_to {}}} {
+    set xs {}
+    foreach k $stripes {
+        set x [sx $name $k]
+        cut 1 $x $y
+        lappend xs $x
+    }
+    if {$x_from ne ""} { lappend xs $x_from }
+    if {$x_to ne ""} { lappend xs $x_to }
+    seg metal2 [tcl::mathfunc::min {*}$xs] $y [tcl::mathfunc::max {*}$xs] $y
+}
+
+# Join finger pads on metal1, returns the pad row height
+proc gate_bar {name fingers} {
+    set xs {}
+    foreach k $fingers {
+        lassign [pad $name $k] x y h
+        lappend xs [expr {$x - $h}] [expr {$x + $h}]
+    }
+    rect metal1 [tcl::mathfunc::min {*}$xs] [expr {$y - 0.115}] [tcl::mathfunc::max {*}$xs] [expr {$y + 0.115}]
+    return $y
+}
+
+# Metal1 riser from a point to height y, ending in a via to metal2
+proc riser {x y1 y2} {
+    seg metal1 $x $y1 $x $y2 0.23
+    cut 1 $x $y2
+}
+
+# Tap ring on its centre line, with metal1 along the listed sides (l r b t)
+proc tap_ring {type x1 y1 x2 y2 {sides {l r}}} {
+    set h 0.085
+    set diff [expr {$type eq "p" ? "psd" : "nsd"}]
+    set cont [expr {$type eq "p" ? "psc" : "nsc"}]
+    foreach y [list $y1 $y2] {
+        rect $diff [expr {$x1 - $h}] [expr {$y - $h}] [expr {$x2 + $h}] [expr {$y + $h}]
+        rect $cont [expr {$x1 + 0.395}] [expr {$y - $h}] [expr {$x2 - 0.395}] [expr {$y + $h}]
+    }
+    foreach x [list $x1 $x2] {
+        rect $diff [expr {$x - $h}] [expr {$y1 - $h}] [expr {$x + $h}] [expr {$y2 + $h}]
+        rect $cont [expr {$x - $h}] [expr {$y1 + 0.395}] [expr {$x + $h}] [expr {$y2 - 0.395}]
+    }
+    foreach {a b c d} [list $x1 $y1 $x2 $y1 $x1 $y2 $x2 $y2 $x1 $y1 $x1 $y2 $x2 $y1 $x2 $y2] {
+        seg locali $a $b $c $d 0.17
+    }
+    foreach side $sides {
+        switch $side {
+            l { set box [list $x1 $y1 $x1 $y2] }
+            r { set box [list $x2 $y1 $x2 $y2] }
+            b { set box [list $x1 $y1 $x2 $y1] }
+            t { set box [list $x1 $y2 $x2 $y2] }
+        }
+        lassign $box a b c d
+        if {$a == $c} {
+            rect viali [expr {$a - $h}] [expr {$b + 0.395}] [expr {$a + $h}] [expr {$d - 0.395}]
+        } else {
+            rect viali [expr {$a + 0.395}] [expr {$b - $h}] [expr {$c - 0.395}] [expr {$b + $h}]
+        }
+        seg metal1 $a $b $c $d 0.23
+    }
+    if {$type eq "n"} {
+        rect nwell [expr {$x1 - 0.265}] [expr {$y1 - 0.265}] [expr {$x2 + 0.265}] [expr {$y2 + 0.265}]
+    }
+}
+
+# Label a port on a metal rectangle
+proc pin {name layer x1 y1 x2 y2 index} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make $index
+}
+
+load fcf_core
+box values 0 0 0 0
+
+# Stacked vias from metal1 to metal3, with a metal2 landing
+proc drop {x y} {
+    cut 1 $x $y
+    cut 2 $x $y
+    seg metal2 [expr {$x - 0.2}] $y [expr {$x + 0.2}] $y
+}
+
+# Stacked vias from metal2 to metal4, with a metal3 landing
+proc lift {x y} {
+    cut 2 $x $y
+    cut 3 $x $y
+    seg metal3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] $y 0.4
+}
+
+# Vertical metal3 trunk
+proc trunk {x y1 y2} { seg metal3 $x $y1 $x $y2 0.4 }
+
+# Tie a dummy's stripes and gate down to a metal2 line at height y
+proc tie_dummy {name y} {
+    global dev
+    foreach k {0 1} {
+        set x [sx $name $k]
+        seg metal1 $x $dev($name,lo) $x $y 0.23
+        cut 1 $x $y
+    }
+    lassign [pad $name 0] px py
+    set x [sx $name 0]
+    seg metal1 $x $dev($name,hi) $x $py 0.23
+    seg metal1 $x $py $px $py 0.23
+}
+
+# Join a device's drain stripe up to its own gate pad row
+proc diode {name k} {
+    global dev
+    lassign [pad $name 0] px py
+    set x [sx $name $k]
+    seg metal1 $x $dev($name,hi) $x $py 0.23
+    seg metal1 $x $py $px $py 0.23
+}
+
+# Alternating gate pads of a short two-finger device, joined round one side (l or r)
+proc pad_loop {name side} {
+    lassign [pad $name 0] x0 y0
+    lassign [pad $name 1] x1 y1
+    if {$side eq "l"} {
+        set x [expr {[sx $name 0] - 0.5}]
+    } else {
+        set x [expr {[sx $name 2] + 0.5}]
+    }
+    seg metal1 $x0 $y0 $x $y0 0.23
+    seg metal1 $x1 $y1 $x $y1 0.23
+    seg metal1 $x $y0 $x $y1 0.23
+    return $x
+}
+
+# ---------------------------------------------------------------- OTA
+# Power rails
+set vss_y 0.4
+set vdd_y 60.8
+
+# Nfet rows: tail and bias (row 3), pairs (row 2), cascodes and driver (row 1)
+set row3 2.6
+set row2 11.5
+set row1 23.5
+
+set x [mos tail nfet_01v8 $ota(tail) 1.4 $row3]
+set x [mos tail_unit nfet_01v8 $ota(tail_unit) [expr {$x + 0.6}] $row3]
+set x [mos cascode_sink nfet_01v8 $ota(cascode_sink) [expr {$x + 0.6}] $row3]
+
+# Input pair as A B B A in one four-finger device, dummies apart
+lassign $ota(input) w l
+set input_finger [list [expr {$w / 2.0}] $l 1]
+set x [mos input_dummy_l nfet_01v8 $input_finger 1.4 $row2]
+set x [mos input nfet_01v8 [list [expr {$w * 2.0}] $l 4] [expr {$x + 0.6}] $row2]
+set x [mos input_dummy_r nfet_01v8 $input_finger [expr {$x + 0.6}] $row2]
+
+# Folding mirror as A B B A, dummies apart
+lassign $ota(mirror) w l nf
+set mirror_finger [list [expr {$w / $nf}] $l 1]
+set x [mos mirror_dummy_l nfet_01v8 $mirror_finger 10.0 $row2]
+set x [mos mirror nfet_01v8 [list [expr {$w * 2.0}] $l [expr {$nf * 2}]] [expr {$x + 0.6}] $row2]
+set x [mos mirror_dummy_r nfet_01v8 $mirror_finger [expr {$x + 0.6}] $row2]
+
+set x [mos cascode_n_bias nfet_01v8 $ota(cascode_n_bias) 1.4 $row1]
+set x [mos driver nfet_01v8 $ota(driver) 8.6 $row1]
+set x [mos cascode_n_first nfet_01v8 $ota(cascode_n) 12.2 $row1]
+set x [mos cascode_n_mirror nfet_01v8 $ota(cascode_n) [expr {$x + 0.63}] $row1]
+
+set nmos_ring [list 0.4 $vss_y 27.8 30.8]
+tap_ring p {*}$nmos_ring {l r b}
+
+# Pfet cascodes and their bias
+set row_cascode 39.5
+set x [mos cascode_p_first pfet_01v8 $ota(cascode_p) 9.5 $row_cascode]
+set x [mos cascode_p_mirror pfet_01v8 $ota(cascode_p) $x $row_cascode]
+set x [mos cascode_p_bias pfet_01v8 $ota(cascode_p_bias) 18.5 $row_cascode]
+set cascode_ring [list 0.4 32.8 22.2 46.8]
+tap_ring n {*}$cascode_ring {l r}
+
+# Pfet sources and load
+set row_source 52.0
+set row_load 57.5
+set x [mos tail_feed pfet_01v8 $ota(tail_feed) 1.5 $row_source]
+set x [mos cascode_feed pfet_01v8 $ota(cascode_feed) $x $row_source]
+set x [mos reference pfet_01v8 $ota(reference) $x $row_source]
+lassign $ota(source) w l nf
+set x [mos source pfet_01v8 [list [expr {$w * 2.0}] $l [expr {$nf * 2}]] $x $row_source]
+set x [mos load pfet_01v8 $ota(load) 1.5 $row_load]
+set pmos_ring [list 0.4 49.0 65.0 $vdd_y]
+tap_ring n {*}$pmos_ring {l r t}
+
+# Join the well rings and extend the rails across the core
+seg metal1 0.4 [lindex $cascode_ring 3] 0.4 [lindex $pmos_ring 1] 0.23
+set right_edge 128.2
+seg metal1 0.4 $vss_y $right_edge $vss_y 0.23
+seg metal1 0.4 $vdd_y $right_edge $vdd_y 0.23
+
+# Trunks of the OTA (metal3)
+set t_vbn 2.1
+set t_vbn_cascode 2.9
+set t_fold_p 3.6
+set t_fold_n 4.8
+set t_tail 5.6
+set t_inn 6.4
+set t_vref 7.2
+set t_out 10.0
+set t_fs 12.4
+set t_first 13.2
+set t_ms 15.0
+set t_mirror 15.8
+set t_vbp 19.5
+
+# Tail and bias row
+set y_vss [sy tail 0.2]
+set y_tail [sy tail 0.8]
+set y_vbp [sy cascode_sink 0.5]
+strap tail {0 2 4 6 8 10 12 14 16} $y_vss 0.4
+strap tail {1 3 5 7 9 11 13 15} $y_tail
+strap tail_unit {1} $y_vss
+strap cascode_sink {0} $y_vss [sx tail_unit 1] [lindex $nmos_ring 2]
+cut 1 0.4 $y_vss
+cut 1 [lindex $nmos_ring 2] $y_vss
+strap cascode_sink {1} $y_vbp $t_vbp
+set y_gate [gate_bar tail {0 15}]
+gate_bar cascode_sink {0}
+seg metal1 [lindex [pad tail 0] 0] $y_gate [lindex [pad cascode_sink 0] 0] $y_gate 0.23
+diode tail_unit 0
+set y_vbn [expr {$y_gate + 0.6}]
+riser $t_vbn $y_gate $y_vbn
+cut 2 $t_vbn $y_vbn
+cut 2 $t_tail $y_tail
+cut 2 $t_vbp $y_vbp
+
+# Shared vss line under the pairs
+set y_pair_vss 7.9
+seg metal2 0.4 $y_pair_vss [lindex $nmos_ring 2] $y_pair_vss
+cut 1 0.4 $y_pair_vss
+cut 1 [lindex $nmos_ring 2] $y_pair_vss
+foreach name {input_dummy_l input_dummy_r mirror_dummy_l mirror_dummy_r} {
+    tie_dummy $name $y_pair_vss
+}
+
+# Input pair: stripes fold_p tail fold_n tail fold_p, gates A (vref) on fingers 0 and 3
+set y_fold_p [sy input 0.8]
+set y_in_tail [sy input 0.5]
+set y_fold_n [sy input 0.2]
+strap input {0 4} $y_fold_p $t_fold_p
+strap input {1 3} $y_in_tail $t_tail
+strap input {2} $y_fold_n $t_fold_n
+cut 2 $t_fold_p $y_fold_p
+cut 2 $t_tail $y_in_tail
+cut 2 $t_fold_n $y_fold_n
+set y_pad [lindex [pad input 0] 1]
+set y_a [expr {$y_pad + 0.65}]
+set y_b [expr {$y_pad + 1.25}]
+foreach k {0 3} {
+    lassign [pad input $k] px
+    riser $px $y_pad $y_a
+}
+seg metal2 [lindex [pad input 0] 0] $y_a $t_vref $y_a
+gate_bar input {1 2}
+set x_b [expr {([lindex [pad input 1] 0] + [lindex [pad input 2] 0]) / 2.0}]
+riser $x_b $y_pad $y_b
+seg metal2 $x_b $y_b $t_inn $y_b
+cut 2 $t_vref $y_a
+cut 2 $t_inn $y_b
+trunk $t_vref 0.0 $y_a
+trunk $t_inn 0.0 $y_b
+trunk $t_tail $y_tail $y_in_tail
+
+# Folding mirror: stripes first_source vss mirror_source vss first_source
+set y_fs [sy mirror 0.7]
+set y_ms [sy mirror 0.35]
+strap mirror {0 4} $y_fs
+strap mirror {2} $y_ms $t_ms
+foreach k {1 3} {
+    set xk [sx mirror $k]
+    seg metal1 $xk $dev(mirror,lo) $xk $y_pair_vss 0.23
+    cut 1 $xk $y_pair_vss
+}
+set y_mirror_gate [expr {[gate_bar mirror {0 3}] + 0.6}]
+riser $t_mirror [lindex [pad mirror 0] 1] $y_mirror_gate
+cut 2 $t_mirror $y_mirror_gate
+cut 2 $t_fs $y_fs
+cut 2 $t_ms $y_ms
+
+# Cascode row: bias, driver, cascode pair
+set y_cb [sy cascode_n_bias 0.5]
+strap cascode_n_bias {0} $y_cb 0.4
+cut 1 0.4 $y_cb
+diode cascode_n_bias 1
+set y_cascode_gate [gate_bar cascode_n_first {0 1}]
+gate_bar cascode_n_mirror {0 1}
+seg metal1 [lindex [pad cascode_n_first 0] 0] $y_cascode_gate [lindex [pad cascode_n_mirror 1] 0] $y_cascode_gate 0.23
+set y_vbn_cascode [expr {$y_cascode_gate + 0.6}]
+set x_gate [expr {([lindex [pad cascode_n_first 1] 0] + [lindex [pad cascode_n_mirror 0] 0]) / 2.0}]
+riser $x_gate $y_cascode_gate $y_vbn_cascode
+lassign [pad cascode_n_bias 0] px py
+riser $t_vbn_cascode $py $y_vbn_cascode
+cut 2 $t_vbn_cascode $y_vbn_cascode
+seg metal2 $t_vbn_cascode $y_vbn_cascode $x_gate $y_vbn_cascode
+
+set y_driver_vss [sy driver 0.3]
+set y_out [sy driver 0.7]
+strap driver {0 2 4} $y_driver_vss 0.4
+cut 1 0.4 $y_driver_vss
+strap driver {1 3} $y_out $t_out
+cut 2 $t_out $y_out
+set y_driver_gate [gate_bar driver {0 3}]
+set y_first_gate [expr {$y_driver_gate + 0.7}]
+set x_gate [lindex [pad driver 3] 0]
+riser $x_gate $y_driver_gate $y_first_gate
+seg metal2 $x_gate $y_first_gate $t_first $y_first_gate
+cut 2 $t_first $y_first_gate
+
+set y_n_source [sy cascode_n_first 0.3]
+set y_n_drain [sy cascode_n_first 0.7]
+strap cascode_n_first {0 2} $y_n_source $t_fs
+strap cascode_n_first {1} $y_n_drain $t_first
+strap cascode_n_mirror {0 2} $y_n_source
+strap cascode_n_mirror {1} $y_n_drain $t_mirror
+cut 2 $t_fs $y_n_source
+cut 2 $t_first $y_n_drain
+cut 2 $t_ms $y_n_source
+cut 2 $t_mirror $y_n_drain
+trunk $t_fs $y_fs $y_n_source
+trunk $t_ms $y_ms $y_n_source
+
+# Pfet cascode row: fold on even stripes, drains on odd ones
+set y_p_fold_n [sy cascode_p_first 0.1]
+set y_p_fold_p [sy cascode_p_first 0.3]
+set y_p_drain [sy cascode_p_first 0.7]
+strap cascode_p_first {0 2 4 6} $y_p_fold_p $t_fold_p
+strap cascode_p_first {1 3 5} $y_p_drain $t_first
+strap cascode_p_mirror {0 2 4 6} $y_p_fold_n $t_fold_n
+strap cascode_p_mirror {1 3 5} $y_p_drain $t_mirror
+cut 2 $t_fold_p $y_p_fold_p
+cut 2 $t_fold_n $y_p_fold_n
+cut 2 $t_first $y_p_drain
+cut 2 $t_mirror $y_p_drain
+trunk $t_first $y_n_drain $y_p_drain
+set y_p_gate [gate_bar cascode_p_first {0 5}]
+gate_bar cascode_p_mirror {0 5}
+seg metal1 [lindex [pad cascode_p_first 0] 0] $y_p_gate [lindex [pad cascode_p_mirror 5] 0] $y_p_gate 0.23
+set y_vbp_line [expr {$y_p_gate + 0.7}]
+set x_gate [expr {([lindex [pad cascode_p_first 5] 0] + [lindex [pad cascode_p_mirror 0] 0]) / 2.0}]
+riser $x_gate $y_p_gate $y_vbp_line
+lassign [pad cascode_p_bias 0] px py
+riser $t_vbp $py $y_vbp_line
+cut 2 $t_vbp $y_vbp_line
+seg metal2 $x_gate $y_vbp_line $t_vbp $y_vbp_line
+diode cascode_p_bias 0
+strap cascode_p_bias {1} $row_cascode [lindex $cascode_ring 2]
+cut 1 [lindex $cascode_ring 2] $row_cascode
+trunk $t_mirror $y_mirror_gate $y_p_drain
+trunk $t_vbp $y_vbp $y_vbp_line
+
+# Source row: tail_feed, cascode_feed, reference, then the source array
+# The array is A A B B B B A A in pairs of fingers: stripe 8k+1 and 8k+7 drain fold_p, 8k+3 and 8k+5 fold_n.
+set y_src_vdd [sy source 0.2]
+set y_src_p [sy source 0.5]
+set y_src_n [sy source 0.8]
+set even {}
+set drains_p {}
+set drains_n {}
+for {set k 0} {$k <= 40} {incr k} {
+    switch [expr {$k % 8}] {
+        1 - 7 { lappend drains_p $k }
+        3 - 5 { lappend drains_n $k }
+        default { lappend even $k }
+    }
+}
+strap source $even $y_src_vdd 0.4 [lindex $pmos_ring 2]
+strap reference {1} $y_src_vdd
+strap cascode_feed {1} $y_src_vdd
+strap tail_feed {1} $y_src_vdd
+cut 1 0.4 $y_src_vdd
+cut 1 [lindex $pmos_ring 2] $y_src_vdd
+strap source $drains_p $y_src_p $t_fold_p
+strap source $drains_n $y_src_n $t_fold_n
+cut 2 $t_fold_p $y_src_p
+cut 2 $t_fold_n $y_src_n
+trunk $t_fold_p $y_fold_p $y_src_p
+trunk $t_fold_n $y_fold_n $y_src_n
+strap tail_feed {0} $y_src_p $t_vbn
+cut 2 $t_vbn $y_src_p
+trunk $t_vbn $y_vbn $y_src_p
+strap cascode_feed {0} $y_src_n $t_vbn_cascode
+cut 2 $t_vbn_cascode $y_src_n
+trunk $t_vbn_cascode $y_vbn_cascode $y_src_n
+
+# ib: gates of the source row and the load, and the reference drains
+set x_ib 0.95
+set y_ib_source [gate_bar tail_feed {0}]
+seg metal1 $x_ib $y_ib_source [lindex [pad source end] 0] $y_ib_source 0.23
+diode reference 0
+diode reference 2
+set y_ib_load [gate_bar load {0 47}]
+seg metal1 $x_ib $y_ib_load [lindex [pad load 0] 0] $y_ib_load 0.23
+seg metal1 $x_ib $y_ib_source $x_ib $y_ib_load 0.23
+
+# Load: vdd on even stripes, out on odd ones, out carried on to the core
+set y_load_vdd [sy load 0.25]
+set y_load_out [sy load 0.75]
+set odd {}
+set even {}
+for {set k 0} {$k <= 48} {incr k} {
+    if {$k % 2} { lappend odd $k } else { lappend even $k }
+}
+set t_core_out 67.5
+strap load $even $y_load_vdd 0.4 [lindex $pmos_ring 2]
+cut 1 0.4 $y_load_vdd
+cut 1 [lindex $pmos_ring 2] $y_load_vdd
+strap load $odd $y_load_out $t_out $t_core_out
+cut 2 $t_out $y_load_out
+cut 2 $t_core_out $y_load_out
+trunk $t_out $y_out $y_load_out
+
+# Move a placed device and its recorded geometry
+proc shift {name dx} {
+    global dev
+    select cell $name
+    move e [um $dx]
+    set xs {}
+    foreach x $dev($name,sd) { lappend xs [expr {$x + $dx}] }
+    set dev($name,sd) $xs
+    set pads {}
+    foreach p $dev($name,pads) { lappend pads [list [expr {[lindex $p 0] + $dx}] {*}[lrange $p 1 end]] }
+    set dev($name,pads) $pads
+    lassign $dev($name,box) a b c d
+    set dev($name,box) [list [expr {$a + $dx}] $b [expr {$c + $dx}] $d]
+}
+
+proc width {name} { lassign [bbox $name] a b c d; expr {$c - $a} }
+proc left {name} { lindex [bbox $name] 0 }
+proc right {name} { lindex [bbox $name] 2 }
+
+# Gate access of a switch device: x and the span of metal1 that carries the gate
+proc gate_access {name side} {
+    global dev
+    if {[llength $dev($name,pads)] == 1} {
+        lassign [pad $name 0] x y
+        return [list $x $y $y]
+    }
+    lassign [pad $name 0] - y0
+    lassign [pad $name end] - y1
+    if {$y0 == $y1} {
+        set y [gate_bar $name [list 0 [expr {[llength $dev($name,pads)] - 1}]]]
+        lassign [pad $name [expr {$side eq "l" ? 0 : "end"}]] x
+        return [list $x $y $y]
+    }
+    set x [pad_loop $name $side]
+    return [list $x [expr {min($y0, $y1)}] [expr {max($y0, $y1)}]]
+}
+
+# Riser from a gate through the ring edge to a metal2 line, which runs to a trunk
+proc gate_line {access up ring_edge y_line x_trunk} {
+    lassign $access x ylo yhi
+    if {$up} {
+        set y_via [expr {$ring_edge - 0.5}]
+        seg metal1 $x $yhi $x $y_via 0.23
+    } else {
+        set y_via [expr {$ring_edge + 0.5}]
+        seg metal1 $x $ylo $x $y_via 0.23
+    }
+    cut 1 $x $y_via
+    seg metal2 $x $y_via $x $y_line
+    seg metal2 $x $y_line $x_trunk $y_line
+    cut 2 $x_trunk $y_line
+}
+
+# Ring box round one device, stretched to a shared height
+proc device_ring {type name y1 y2} {
+    set box [list [expr {[left $name] - 0.9}] $y1 [expr {[right $name] + 0.9}] $y2]
+    tap_ring $type {*}$box
+    return $box
+}
+
+# ---------------------------------------------------------------- core
+set cf_left 81.0
+set cy 27.0
+set t_core_vss 68.3
+set t_core_vdd 69.1
+set t_rstn 69.9
+set t_rstp 70.7
+set t_sum 106.0
+set t_isig 112.2
+set t_vdump 119.7
+array set t_phase {phu 121.0 phu_b 121.8 phf 122.6 phf_b 123.4 phs 124.2 phs_b 125.0 phd 125.8 phd_b 126.6}
+set t_vdd_r 127.4
+set t_vss_r 128.2
+set top_edge 61.5
+
+# Feedback capacitor, top plate on metal4
+box values 0 0 0 0
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 cf w $cf_side l $cf_side
+set def [instance list celldef cf]
+writeall force $def
+set shapes [read_cell $def]
+lassign [dict get $shapes bbox] bx1 by1 bx2 by2
+place_origin cf $shapes [expr {$cf_left - $bx1}] $cy
+lassign [lindex [dict get $shapes mimcapcontact] 0] px1 py1 px2 py2
+set cf_top [list [expr {$cf_left - $bx1 + $px1}] [expr {$cy + $py1}] [expr {$cf_left - $bx1 + $px2}] [expr {$cy + $py2}]]
+set x_c [expr {([lindex $cf_top 0] + [lindex $cf_top 2]) / 2.0}]
+lassign [lindex [dict get $shapes via3] 0] sx1 sy1 sx2 sy2
+set cf_strip_x [expr {$cf_left - $bx1 + ($sx1 + $sx2) / 2.0}]
+set cf_strip_y1 [expr {$cy + $sy1}]
+set cf_strip_y2 [expr {$cy + $sy2}]
+
+# Metal4 from a plate bus to the top plate of Cf
+proc to_top_plate {x y} {
+    global cf_top
+    lift $x $y
+    set y_end [expr {max([lindex $cf_top 1] + 0.5, min($y, [lindex $cf_top 3] - 0.5))}]
+    seg metal4 $x $y $x $y_end 0.4
+}
+
+# Metal4 from a plate bus to the bottom plate, through the generator's metal4 strip beside it
+# Metal3 next to the capm edge breaks capm.11 even where it belongs to the plate.
+proc to_bottom_plate {x y} {
+    global cf_strip_x cf_strip_y1 cf_strip_y2
+    lift $x $y
+    set y_end [expr {max($cf_strip_y1 + 0.5, min($y, $cf_strip_y2 - 0.5))}]
+    seg metal4 $x $y $cf_strip_x $y 0.4
+    seg metal4 $cf_strip_x $y $cf_strip_x $y_end 0.4
+}
+
+set x_reset_plate 79.3
+
+# Flip gates: the top plate pair above Cf, the bottom plate pair mirrored below it
+set yc_top [expr {$cy + 17.8}]
+set yc_bottom [expr {$cy - 17.8}]
+foreach {group yc n p up} [list top $yc_top top_n top_p 1 bottom $yc_bottom bottom_n bottom_p 0] {
+    set contacts [expr {$up ? {topc 1 botc 0} : {topc 0 botc 1}}]
+    set out_n ${group}_out_n
+    set out_p ${group}_out_p
+    set sum_p ${group}_sum_p
+    set sum_n ${group}_sum_n
+    mos $out_p pfet_01v8 $switch($p) 0 $yc $contacts
+    shift $out_p [expr {$x_c - 1.5 - [width $out_p]}]
+    mos $sum_p pfet_01v8 $switch($p) [expr {$x_c + 1.5}] $yc $contacts
+    mos $out_n nfet_01v8 $switch($n) 0 $yc $contacts
+    shift $out_n [expr {[left $out_p] - 3.0 - [width $out_n]}]
+    mos $sum_n nfet_01v8 $switch($n) [expr {[right $sum_p] + 3.0}] $yc $contacts
+    set ys {}
+    foreach name [list $out_n $out_p $sum_p $sum_n] {
+        lassign [bbox $name] a b c d
+        lappend ys $b $d
+    }
+    set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.9}]
+    set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.9}]
+    set ring_out [device_ring p $out_n $y1 $y2]
+    set ring_sum [device_ring p $sum_n $y1 $y2]
+    set ring_well [list [expr {[left $out_p] - 0.9}] $y1 [expr {[right $sum_p] + 0.9}] $y2]
+    tap_ring n {*}$ring_well
+
+    # Plate, out and sum buses; the plate bus faces Cf
+    set dir [expr {$up ? -1 : 1}]
+    set y_plate [expr {$yc + 0.3 * $dir}]
+    set y_side [expr {$yc - 0.3 * $dir}]
+    strap $out_n {1} $y_plate
+    strap $out_p {1} $y_plate
+    strap $sum_p {1} $y_plate
+    strap $sum_n {0} $y_plate
+    seg metal2 [sx $out_n 1] $y_plate [sx $sum_n 0] $y_plate
+    strap $out_n {0} $y_side $t_core_out
+    strap $out_p {0 2} $y_side [sx $out_n 0]
+    cut 2 $t_core_out $y_side
+    strap $sum_n {1} $y_side $t_sum
+    strap $sum_p {0 2} $y_side [sx $sum_n 1]
+    cut 2 $t_sum $y_side
+    set y_side_$group $y_side
+    seg metal2 [sx $out_n 1] $y_plate $x_reset_plate $y_plate
+    cut 2 $x_reset_plate $y_plate
+    set y_plate_$group $y_plate
+
+    # Supplies to the trunks beside the core
+    set y_vss [expr {$yc - 2.0 * $dir}]
+    set y_vdd [expr {$yc - 3.0 * $dir}]
+    cut 1 [lindex $ring_out 0] $y_vss
+    seg metal2 [lindex $ring_out 0] $y_vss $t_core_vss $y_vss
+    cut 2 $t_core_vss $y_vss
+    cut 1 [lindex $ring_well 0] $y_vdd
+    seg metal2 [lindex $ring_well 0] $y_vdd $t_core_vdd $y_vdd
+    cut 2 $t_core_vdd $y_vdd
+    cut 1 [lindex $ring_sum 2] $y_vss
+    seg metal2 [lindex $ring_sum 2] $y_vss $t_vss_r $y_vss
+    cut 2 $t_vss_r $y_vss
+    set y_supply_$group [list $y_vss $y_vdd]
+
+    # Phase lines outside the ring, the leftmost gate on the outermost line
+    set edge [expr {$up ? $y2 : $y1}]
+    set step [expr {$up ? 0.6 : -0.6}]
+    if {$up} {
+        set phases [list $out_n phu $out_p phu_b $sum_p phf_b $sum_n phf]
+    } else {
+        set phases [list $out_n phf $out_p phf_b $sum_p phu_b $sum_n phu]
+    }
+    set i 3
+    foreach {name phase} $phases {
+        set side [expr {[string match *out* $name] ? "l" : "r"}]
+        set y_line [expr {$edge + $step * (0.7 / 0.6 + $i)}]
+        gate_line [gate_access $name $side] $up $edge $y_line $t_phase($phase)
+        lappend phase_lines($phase) $y_line
+        incr i -1
+    }
+}
+
+# Join the plate buses to Cf
+to_top_plate $x_c $y_plate_top
+to_bottom_plate $x_c $y_plate_bottom
+
+# Plate trunks: out on the OTA side, sum on the far side
+trunk $t_core_out $y_side_bottom $y_load_out
+trunk $t_sum $y_side_bottom $y_side_top
+
+# Reset switch left of Cf
+mos reset_n nfet_01v8 $switch(reset_n) 72.4 $cy
+mos reset_p pfet_01v8 $switch(reset_p) [expr {[right reset_n] + 3.0}] $cy
+set ys {}
+foreach name {reset_n reset_p} {
+    lassign [bbox $name] a b c d
+    lappend ys $b $d
+}
+set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.9}]
+set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.9}]
+set ring_reset_n [device_ring p reset_n $y1 $y2]
+set ring_reset_p [device_ring n reset_p $y1 $y2]
+set y_top [expr {$cy + 0.6}]
+set y_bot [expr {$cy - 0.6}]
+strap reset_n {0} $y_top
+strap reset_p {1} $y_top [sx reset_n 0] $x_reset_plate
+strap reset_n {1} $y_bot
+strap reset_p {0 2} $y_bot [sx reset_n 1] $x_reset_plate
+cut 2 $x_reset_plate $y_top
+cut 2 $x_reset_plate $y_bot
+trunk $x_reset_plate $y_top $y_plate_top
+trunk $x_reset_plate $y_plate_bottom $y_bot
+cut 1 [lindex $ring_reset_n 0] [expr {$cy - 2.0}]
+seg metal2 [lindex $ring_reset_n 0] [expr {$cy - 2.0}] $t_core_vss [expr {$cy - 2.0}]
+cut 2 $t_core_vss [expr {$cy - 2.0}]
+cut 1 [lindex $ring_reset_p 0] [expr {$cy - 3.0}]
+seg metal2 [lindex $ring_reset_p 0] [expr {$cy - 3.0}] $t_core_vdd [expr {$cy - 3.0}]
+cut 2 $t_core_vdd [expr {$cy - 3.0}]
+set y_rstn [expr {$y2 + 0.7}]
+set y_rstp [expr {$y2 + 1.3}]
+gate_line [gate_access reset_n l] 1 $y2 $y_rstn $t_rstn
+gate_line [gate_access reset_p l] 1 $y2 $y_rstp $t_rstp
+trunk $t_rstn $y_rstn $top_edge
+trunk $t_rstp $y_rstp $top_edge
+
+# Input steering right of Cf: sum side first, dump side last
+mos steer_sum_n nfet_01v8 $switch(steer_n) 107.9 $cy
+mos steer_sum_p pfet_01v8 $switch(steer_p) [expr {[right steer_sum_n] + 3.0}] $cy
+mos steer_dump_p pfet_01v8 $switch(steer_p) [expr {[right steer_sum_p] + 1.0}] $cy
+mos steer_dump_n nfet_01v8 $switch(steer_n) [expr {[right steer_dump_p] + 3.0}] $cy
+set ys {}
+foreach name {steer_sum_n steer_sum_p steer_dump_p steer_dump_n} {
+    lassign [bbox $name] a b c d
+    lappend ys $b $d
+}
+set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.9}]
+set y1 [expr {[tcl::mathfunc::min {*}$ys] - 1.5}]
+set ring_steer_sum [device_ring p steer_sum_n $y1 $y2]
+set ring_steer_dump [device_ring p steer_dump_n $y1 $y2]
+set ring_steer_well [list [expr {[left steer_sum_p] - 0.9}] $y1 [expr {[right steer_dump_p] + 0.9}] $y2]
+tap_ring n {*}$ring_steer_well
+
+# The nfet stripes are too close for two vias in a row, so sum and vdump drop below the diffusion
+set y_low [expr {$cy - 0.9}]
+foreach {name k} {steer_sum_n 0 steer_dump_n 1} {
+    set x [sx $name $k]
+    seg metal1 $x $dev($name,lo) $x $y_low 0.23
+    cut 1 $x $y_low
+}
+seg metal2 $t_sum $y_low [sx steer_sum_n 0] $y_low
+strap steer_sum_p {0} $y_low [sx steer_sum_n 0]
+cut 2 $t_sum $y_low
+strap steer_sum_n {1} $cy
+strap steer_sum_p {1} $cy
+strap steer_dump_p {0} $cy
+strap steer_dump_n {0} $cy [sx steer_sum_n 1]
+cut 2 $t_isig $cy
+seg metal2 [sx steer_dump_n 1] $y_low $t_vdump $y_low
+strap steer_dump_p {1} $y_low [sx steer_dump_n 1]
+cut 2 $t_vdump $y_low
+trunk $t_isig 0.0 $cy
+trunk $t_vdump 0.0 $y_low
+set y_vdd [expr {$y1 + 0.9}]
+set y_vss [expr {$y1 + 0.3}]
+foreach x [list [lindex $ring_steer_sum 0] [lindex $ring_steer_sum 2] [lindex $ring_steer_dump 0] [lindex $ring_steer_dump 2]] {
+    cut 1 $x $y_vss
+}
+seg metal2 [lindex $ring_steer_sum 0] $y_vss $t_vss_r $y_vss
+cut 2 $t_vss_r $y_vss
+cut 1 [lindex $ring_steer_well 2] $y_vdd
+seg metal2 [lindex $ring_steer_well 2] $y_vdd $t_vdd_r $y_vdd
+cut 2 $t_vdd_r $y_vdd
+set i 3
+foreach {name phase} {steer_sum_n phs steer_sum_p phs_b steer_dump_p phd_b steer_dump_n phd} {
+    set y_line [expr {$y2 + 0.7 + 0.6 * $i}]
+    gate_line [gate_access $name l] 1 $y2 $y_line $t_phase($phase)
+    lappend phase_lines($phase) $y_line
+    incr i -1
+}
+
+# Phase trunks up to the top edge
+foreach phase [array names t_phase] {
+    trunk $t_phase($phase) [tcl::mathfunc::min {*}$phase_lines($phase)] $top_edge
+}
+
+# Supply trunks, tied to the rails
+set y_core_vss_top [lindex $y_supply_top 0]
+set y_core_vdd_bottom [lindex $y_supply_bottom 1]
+trunk $t_core_vss $vss_y $y_core_vss_top
+drop $t_core_vss $vss_y
+trunk $t_core_vdd $y_core_vdd_bottom $vdd_y
+drop $t_core_vdd $vdd_y
+trunk $t_vss_r $vss_y $y_core_vss_top
+drop $t_vss_r $vss_y
+trunk $t_vdd_r $y_vdd $vdd_y
+drop $t_vdd_r $vdd_y
+
+# Top plate compensation from out to sum, top plate on sum, fed with out from above the core
+box values 0 0 0 0
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 compensation w $compensation_side l $compensation_side
+set def [instance list celldef compensation]
+writeall force $def
+set shapes [read_cell $def]
+lassign [dict get $shapes bbox] bx1 by1 bx2 by2
+set comp_x [expr {107.6 - $bx1}]
+set comp_y 37.0
+place_origin compensation $shapes $comp_x $comp_y
+lassign [lindex [dict get $shapes mimcapcontact] 0] px1 py1 px2 py2
+seg metal4 [expr {$comp_x + $px1 + 0.3}] $comp_y $t_sum $comp_y 0.4
+cut 3 $t_sum $comp_y
+set x_comp_out [expr {$comp_x + $bx2 + 1.5}]
+seg metal3 [expr {$comp_x + $bx2 - 0.3}] $comp_y $x_comp_out $comp_y 0.4
+set y_out_line 54.0
+cut 2 $t_core_out $y_out_line
+seg metal2 $t_core_out $y_out_line $x_comp_out $y_out_line
+cut 2 $x_comp_out $y_out_line
+trunk $x_comp_out $comp_y $y_out_line
+
+# ---------------------------------------------------------------- Miller compensation
+box values 0 0 0 0
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 miller w [lindex $ota(miller) 0] l [lindex $ota(miller) 1]
+set def [instance list celldef miller]
+writeall force $def
+set shapes [read_cell $def]
+lassign [dict get $shapes bbox] bx1 by1 bx2 by2
+set miller_x [expr {43.5 - $bx1}]
+set miller_y [expr {25.0 - $by1}]
+place_origin miller $shapes $miller_x $miller_y
+lassign [lindex [dict get $shapes mimcapcontact] 0] px1 py1 px2 py2
+set miller_top_left [expr {$miller_x + $px1}]
+set miller_right [expr {$miller_x + $bx2}]
+
+# Zero resistor, first at its lower end
+box values 0 0 0 0
+magic::gencell sky130::sky130_fd_pr__res_high_po_[string map {. p} [format %.2f [lindex $ota(zero) 0]]] zero \
+    l [lindex $ota(zero) 1] guard 0
+set def [instance list celldef zero]
+writeall force $def
+set shapes [read_cell $def]
+set heads [lsort -real -index 1 [dict get $shapes xpolycontact]]
+lassign [lindex $heads 0] hx1 hy1 hx2 hy2
+set x_zero 38.0
+set y_first_line 31.8
+set zero_y [expr {$y_first_line - ($hy1 + $hy2) / 2.0}]
+place_origin zero $shapes $x_zero $zero_y
+lassign [lindex $heads 1] hx1 hy1 hx2 hy2
+set y_miller [on_grid [expr {$zero_y + ($hy1 + $hy2) / 2.0}]]
+lassign [dict get $shapes bbox] bx1 by1 bx2 by2
+tap_ring p [expr {$x_zero + $bx1 - 0.9}] [expr {$zero_y + $by1 - 0.9}] \
+    [expr {$x_zero + $bx2 + 0.9}] [expr {$zero_y + $by2 + 0.9}]
+set y_zero_vss [expr {$zero_y + $by1 - 0.9 + 0.6}]
+cut 1 [expr {$x_zero + $bx1 - 0.9}] $y_zero_vss
+seg metal2 [expr {$x_zero + $bx1 - 0.9}] $y_zero_vss [lindex $nmos_ring 2] $y_zero_vss
+cut 1 [lindex $nmos_ring 2] $y_zero_vss
+
+cut 1 $x_zero $y_first_line
+seg metal2 $t_first $y_first_line $x_zero $y_first_line
+cut 2 $t_first $y_first_line
+cut 1 $x_zero $y_miller
+set x_lift 41.6
+seg metal2 $x_zero $y_miller $x_lift $y_miller
+lift $x_lift $y_miller
+seg metal4 $x_lift $y_miller [expr {$miller_top_left + 0.5}] $y_miller 0.4
+seg metal3 [expr {$miller_right - 0.5}] 30.0 $t_core_out 30.0 0.4
+
+# ---------------------------------------------------------------- ports
+set index 0
+foreach {name layer x y} [list \
+    isig metal3 $t_isig 0.2 \
+    vdump metal3 $t_vdump 0.2 \
+    vref metal3 $t_vref 0.2 \
+    inn metal3 $t_inn 0.2 \
+    sum metal3 $t_sum $cy \
+    out metal3 $t_core_out 35.0 \
+    ib metal1 $x_ib 56.0 \
+    phu metal3 $t_phase(phu) [expr {$top_edge - 0.2}] \
+    phu_b metal3 $t_phase(phu_b) [expr {$top_edge - 0.2}] \
+    phf metal3 $t_phase(phf) [expr {$top_edge - 0.2}] \
+    phf_b metal3 $t_phase(phf_b) [expr {$top_edge - 0.2}] \
+    rstn metal3 $t_rstn [expr {$top_edge - 0.2}] \
+    rstp metal3 $t_rstp [expr {$top_edge - 0.2}] \
+    phs metal3 $t_phase(phs) [expr {$top_edge - 0.2}] \
+    phs_b metal3 $t_phase(phs_b) [expr {$top_edge - 0.2}] \
+    phd metal3 $t_phase(phd) [expr {$top_edge - 0.2}] \
+    phd_b metal3 $t_phase(phd_b) [expr {$top_edge - 0.2}] \
+    vdd metal1 30.0 $vdd_y \
+    vss metal1 30.0 $vss_y] {
+    incr index
+    set h [expr {$layer eq "metal1" ? 0.115 : 0.2}]
+    pin $name $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}] $index
+}
+
+# ---------------------------------------------------------------- output
+select top cell
+save fcf_core
+writeall force
+gds write fcf_core.gds
+quit -noprompt
