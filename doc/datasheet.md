@@ -72,6 +72,14 @@ The sink must match the sensor's bias current of each pixel to within 1 uA. You 
 
 Each trim step resets Cf, integrates the residual for one unflipped window and strobes the comparator in the second of two hold cycles. A bit stays set while `dec` is 1 (the sink is still too small). The coarse bits use 4-cycle windows with the fine code held at 0001, so that a large residual cannot lift the summing node far above vdd. The fine bits use 10-cycle windows for a small offset error.
 
+## Layout
+
+fcf_core is drawn in Magic from the kit's device generators by layout/fcf_core.tcl (`make layout`). It measures 128 x 61.5 um (7,951 um2). Every channel bench simulates it from its extraction, capacitance only, while the other blocks are simulated on their schematics.
+
+![fcf_core layout](fcf_core_layout.png)
+
+The OTA sits on the left, with its pfet load and fold sources along the top and the input pair and folding mirror below, both common-centroid with dummies. The Miller capacitor is in the middle. Cf is on the right, with its top plate gates above it, its bottom plate gates below it, and the reset gate on its `out` side. The summing node is a short trunk on the far side of Cf, next to the compensation capacitor and the input steering gates. Every port is a labelled pin on metal, and the phase lines enter along the right edge.
+
 ## Curves
 
 ![Trim and frames at typical](frame_tt.png)
