@@ -164,6 +164,20 @@ proc riser {x y1 y2} {
     cut 1 $x $y2
 }
 
+# Join the gates of a cascode pair and run them on metal2 to the trunk of their bias
+proc cascode_gates {first second last bias trunk rise} {
+    set y_gate [gate_bar $first [list 0 $last]]
+    gate_bar $second [list 0 $last]
+    seg metal1 [lindex [pad $first 0] 0] $y_gate [lindex [pad $second $last] 0] $y_gate 0.23
+    set y_line [expr {$y_gate + $rise}]
+    set x_gate [expr {([lindex [pad $first $last] 0] + [lindex [pad $second 0] 0]) / 2.0}]
+    riser $x_gate $y_gate $y_line
+    riser $trunk [lindex [pad $bias 0] 1] $y_line
+    cut 2 $trunk $y_line
+    seg metal2 $trunk $y_line $x_gate $y_line
+    return $y_line
+}
+
 # Tap ring on its centre line, with metal1 along the listed sides (l r b t)
 proc tap_ring {type x1 y1 x2 y2 {sides {l r}}} {
     set h 0.085
@@ -421,16 +435,7 @@ set y_cb [sy cascode_n_bias 0.5]
 strap cascode_n_bias {0} $y_cb 0.4
 cut 1 0.4 $y_cb
 diode cascode_n_bias 1
-set y_cascode_gate [gate_bar cascode_n_first {0 1}]
-gate_bar cascode_n_mirror {0 1}
-seg metal1 [lindex [pad cascode_n_first 0] 0] $y_cascode_gate [lindex [pad cascode_n_mirror 1] 0] $y_cascode_gate 0.23
-set y_vbn_cascode [expr {$y_cascode_gate + 0.6}]
-set x_gate [expr {([lindex [pad cascode_n_first 1] 0] + [lindex [pad cascode_n_mirror 0] 0]) / 2.0}]
-riser $x_gate $y_cascode_gate $y_vbn_cascode
-lassign [pad cascode_n_bias 0] px py
-riser $t_vbn_cascode $py $y_vbn_cascode
-cut 2 $t_vbn_cascode $y_vbn_cascode
-seg metal2 $t_vbn_cascode $y_vbn_cascode $x_gate $y_vbn_cascode
+set y_vbn_cascode [cascode_gates cascode_n_first cascode_n_mirror 1 cascode_n_bias $t_vbn_cascode 0.6]
 
 set y_driver_vss [sy driver 0.3]
 set y_out [sy driver 0.7]
@@ -471,16 +476,7 @@ cut 2 $t_fold_n $y_p_fold_n
 cut 2 $t_first $y_p_drain
 cut 2 $t_mirror $y_p_drain
 trunk $t_first $y_n_drain $y_p_drain
-set y_p_gate [gate_bar cascode_p_first {0 5}]
-gate_bar cascode_p_mirror {0 5}
-seg metal1 [lindex [pad cascode_p_first 0] 0] $y_p_gate [lindex [pad cascode_p_mirror 5] 0] $y_p_gate 0.23
-set y_vbp_line [expr {$y_p_gate + 0.7}]
-set x_gate [expr {([lindex [pad cascode_p_first 5] 0] + [lindex [pad cascode_p_mirror 0] 0]) / 2.0}]
-riser $x_gate $y_p_gate $y_vbp_line
-lassign [pad cascode_p_bias 0] px py
-riser $t_vbp $py $y_vbp_line
-cut 2 $t_vbp $y_vbp_line
-seg metal2 $x_gate $y_vbp_line $t_vbp $y_vbp_line
+set y_vbp_line [cascode_gates cascode_p_first cascode_p_mirror 5 cascode_p_bias $t_vbp 0.7]
 diode cascode_p_bias 0
 strap cascode_p_bias {1} $row_cascode [lindex $cascode_ring 2]
 cut 1 [lindex $cascode_ring 2] $row_cascode
