@@ -105,19 +105,20 @@ The second builds the logic and the core's layout from source, runs the project'
 
 ## Run times
 
-One ngspice thread a run. Times are wall-clock seconds of one run (the median), from the CI run on a clean clone on 19 Dec 2026 on 8 cores. That `signoff run` took 9.4 minutes (74 CPU minutes), and the whole of .ci/run 9.9 minutes.
+One ngspice thread a run. Times are wall-clock seconds of one run (the median), taken from the file times in each run's folder of the CI run on a clean clone on 19 Dec 2026 on 8 cores. That `signoff run signoff/fcf.toml` took 5.7 minutes, `signoff run signoff/fcf_core.toml` under a minute, and the whole of .ci/run 6.0 minutes (42 CPU minutes).
 
 | Bench | Runs | Seconds a run | What it runs |
 |---|---|---|---|
-| frame | 5 | 113 | fcf_channel with fcf_ctrl in d_cosim: trim at 65 uA, frames of 0 and 0.8 pC, settle and reset held 400 ns |
-| trim | 45 | 56 | Trim at 20, 65 and 110 uA at five corners, and 30 mismatch runs |
-| trim_temp | 5 | 65 | Trim at 27 C, then the residual at -20 and 85 C |
-| step | 5 | 36 | Full-scale frame at fixed codes, settle and reset held 400 ns |
-| inl | 5 | 79 | Nine frames from 0 to 0.8 pC |
-| residual | 5 | 34 | Frames with +3, 0 and -3 uA of residual |
-| loop | 5 | 9 | Tian probe at the inn/sum join, integrating and reset configurations |
-| noise | 5 | 13 | .noise of the integrating configuration, frame weighting in Python |
-| cosim_smoke, sink_step | 5 each | 26, 5 | Frame order on the analog side, sink current after a code change |
+| frame | 5 | 50 | fcf_channel with fcf_ctrl in d_cosim: trim at 65 uA, frames of 0 and 0.8 pC, settle and reset held 400 ns |
+| trim | 45 | 29 | Trim at 20, 65 and 110 uA at five corners, and 30 mismatch runs |
+| powerup | 5 | 75 | Supply ramp, 8 us in reset, trim at 65 uA, residual through VDUMP |
+| trim_temp | 5 | 26 | Trim at 27 C, then the residual at -20 and 85 C |
+| step | 5 | 14 | Full-scale frame at fixed codes, settle and reset held 400 ns |
+| inl | 5 | 36 | Nine frames from 0 to 0.8 pC |
+| residual | 5 | 15 | Frames with +3, 0 and -3 uA of residual |
+| loop | 5 | 3 | Tian probe at the inn/sum join, integrating and reset configurations |
+| noise | 5 | 6 | .noise of the integrating configuration, frame weighting in Python |
+| cosim_smoke, sink_step | 5 each | 9, 2 | Frame order on the analog side, sink current after a code change |
 
 ## Files
 
