@@ -11,7 +11,7 @@ Xcf top bot sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1.00 pF with the edge ter
 * top plate compensation
 * At the flip the top plate's parasitic carries its charge into sum. A fixed capacitor of half that
 * parasitic from out to sum returns the same charge, so a constant residual cancels at every corner.
-Xcompensation sum out sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45 $ about 13 fF, half the drawn top plate's parasitic
+Xcompensation sum out sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45 $ about 14 fF, half the drawn top plate's parasitic
 
 * unflipped: top to out, bottom to sum
 Xtop_out top out phu phu_b vdd vss core_tg_top

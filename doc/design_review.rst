@@ -114,7 +114,7 @@ bench or run that now covers it. A run named here as not built yet is listed in 
        residual's sign (top plate parasitic) and a part keeps its sign (switch charge that depends
        on the plate's voltage), and drawing adds top plate capacitance
      - High
-     - The top plate gates have 1 um nfets, which no longer reach cut-off near 1.3 V. A 15 fF MIM
+     - The top plate gates have 1 um nfets, which no longer reach cut-off near 1.3 V. A 14 fF MIM
        from ``out`` to ``sum`` (half the top plate's parasitic) returns the charge that the
        parasitic brings to ``sum`` at the flip. At most 1.7 mV at every corner on the schematic
      - ``residual`` bench at every corner on the extracted core, with the two parts printed as

@@ -51,7 +51,7 @@ The residual bench also prints the part of the error that follows the residual's
 
 ![fcf_core layout](doc/fcf_core_layout.png)
 
-The core contains the OTA, Cf, the 15 fF top plate compensation capacitor, the four flip gates, the reset gate and the input steering. The input pair and the folding mirror are common-centroid (ABBA) with dummies, and the four flip gates are mirrored about Cf. The break-before-make phase generators and gate drivers are a leaf of their own, fcf_flip_drive, which stays a schematic with estimated wire loads on the phase lines.
+The core contains the OTA, Cf, the 14 fF top plate compensation capacitor, the four flip gates, the reset gate and the input steering. The input pair and the folding mirror are common-centroid (ABBA) with dummies, and the four flip gates are mirrored about Cf. The break-before-make phase generators and gate drivers are a leaf of their own, fcf_flip_drive, which stays a schematic with estimated wire loads on the phase lines.
 
 ## Block benches
 

@@ -14,7 +14,7 @@ where Q is the signal current integrated over the second window. The output rest
 | Input cascode | fcf_cascode | 96/0.18 pfet in its own n-well tied to `in` |
 | Bias-current sink | fcf_sink | 4-bit coarse DAC (7.5 uA), 4-bit fine DAC (0.6 uA), res_high_po units under nfet cascodes, replica-set cascode line |
 | OTA | fcf_ota | Folded-cascode stage with an nfet pair, common-source output stage, Miller compensation, about 455 uA. Part of fcf_core |
-| Filter core | fcf_core | The OTA, Cf, a 15 fF top plate compensation capacitor, four flip transmission gates, the reset switch and the input steering. Drawn in Magic and simulated from its extraction |
+| Filter core | fcf_core | The OTA, Cf, a 14 fF top plate compensation capacitor, four flip transmission gates, the reset switch and the input steering. Drawn in Magic and simulated from its extraction |
 | Flip drivers | fcf_flip_drive | Break-before-make phase generators and gate drivers for fcf_core |
 | Comparator | fcf_comparator | Resistor-loaded preamplifier with a res_high_po tail from the supply, StrongARM, NAND SR latch |
 | Control | fcf_ctrl | Frame sequencer and binary-search trim, SystemVerilog |

@@ -18,8 +18,9 @@ Each entry is a failure met while the first cut was designed, with its cause and
 
 | Failure | Cause | Fix |
 |---|---|---|
-| The residual row read 7.3 mV at ff_cold (+3 uA) and 4.3 mV (-3 uA), against 6 mV | Two parts. The part that follows the residual's sign (5.8 mV) is the top plate's parasitic, about 27 fF, whose charge joins `sum` at the flip. The part that keeps its sign (1.5 mV) is the channel charge of the top plate gates' 4 um nfets, which are near cut-off with the plate at 1.3 V | 1 um nfets on the top plate gates (even part 0.5 mV at ff_cold), and a 15 fF MIM from `out` to `sum`, half the parasitic, which returns the same charge at the flip. `residual` prints both parts (`odd_mv`, `even_mv`); at most 1.7 mV at every corner on the schematic |
-| The compensation capacitor was first tried at 3.5 and 4 um square | Over-compensation, the odd part turned to -3.3 and -5.7 mV at ff_cold | 2.7 um square (odd part -0.04 mV at ff_cold, -1.6 mV at ss_hot) |
+| The residual row read 7.3 mV at ff_cold (+3 uA) and 4.3 mV (-3 uA), against 6 mV | Two parts. The part that follows the residual's sign (5.8 mV) is the top plate's parasitic, about 27 fF, whose charge joins `sum` at the flip. The part that keeps its sign (1.5 mV) is the channel charge of the top plate gates' 4 um nfets, which are near cut-off with the plate at 1.3 V | 1 um nfets on the top plate gates (even part 0.5 mV at ff_cold), and a MIM from `out` to `sum` of half the parasitic, which returns the same charge at the flip. `residual` prints both parts (`odd_mv`, `even_mv`); at most 1.7 mV at every corner on the schematic |
+| The compensation capacitor was first tried at 3.5 and 4 um square | Over-compensation, the odd part turned to -3.3 and -5.7 mV at ff_cold | 2.7 um square, about 17 fF (odd part -0.04 mV at ff_cold, -1.6 mV at ss_hot) |
+| On the extracted core the 2.7 um compensation capacitor over-compensated, with the odd part at -0.9 to -2.2 mV over the corners | The extraction's capacitances on the top plate differ from the schematic's estimated wire loads | 2.45 um square, about 14 fF, in the schematic and the layout. Odd part -0.04 to -1.6 mV, residual at most 1.96 mV on the extracted core |
 | The reset phase settled in 34.3 ns of 40 at ss_cold, after a 78 mV overshoot | The 5 um reset pfet, 3.2 kohm with Cf, left a 3.6 ns tail | 10 um pfet in two fingers and a 4 um nfet, 15.8 ns at ss_cold on the schematic |
 | Two flip gates in series measured 2.8 kohm at ss, 1.71 V, -20 C with 12 um pfets, over the 2.6 kohm budget | Near 1.15 V only the pfet conducts, and its body sits at vdd. The plan's 11 kohm um held at tt, not at ss_cold | 16 um pfets in two fingers, the shared drain on the Cf side. 2.1 kohm at ss_cold (``flip_switch`` bench) |
 
