@@ -85,6 +85,15 @@ proc read_cell {def} {
     return $shapes
 }
 
+# Generate a kit device as a subcell at the origin and read back its rectangles
+proc generate {device name args} {
+    box values 0 0 0 0
+    magic::gencell sky130::$device $name {*}$args
+    set def [instance list celldef $name]
+    writeall force $def
+    return [read_cell $def]
+}
+
 # Place a generated cell so that its own origin lands on (x, y)
 proc place_origin {name shapes x y} {
     lassign [dict get $shapes bbox] x1 y1
@@ -96,12 +105,8 @@ proc place_origin {name shapes x y} {
 proc mos {name model size x y {contacts {topc 1 botc 0}}} {
     global dev
     lassign $size w l nf
-    box values 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__$model $name w [expr {$w / double($nf)}] l $l nf $nf \
-        guard 0 {*}$contacts
-    set def [instance list celldef $name]
-    writeall force $def
-    set shapes [read_cell $def]
+    set shapes [generate sky130_fd_pr__$model $name w [expr {$w / double($nf)}] l $l nf $nf \
+        guard 0 {*}$contacts]
     set layer [expr {[string match n* $model] ? "ndiffc" : "pdiffc"}]
     set stripes [lsort -real -index 0 [dict get $shapes $layer]]
     lassign [lindex $stripes 0] - cy1 - cy2
@@ -620,11 +625,7 @@ set t_vss_r 128.2
 set top_edge 61.5
 
 # Feedback capacitor, top plate on metal4
-box values 0 0 0 0
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 cf w $cf_side l $cf_side
-set def [instance list celldef cf]
-writeall force $def
-set shapes [read_cell $def]
+set shapes [generate sky130_fd_pr__cap_mim_m3_1 cf w $cf_side l $cf_side]
 lassign [dict get $shapes bbox] bx1 by1 bx2 by2
 place_origin cf $shapes [expr {$cf_left - $bx1}] $cy
 lassign [lindex [dict get $shapes mimcapcontact] 0] px1 py1 px2 py2
@@ -850,11 +851,7 @@ trunk $t_vdd_r $y_vdd $vdd_y
 drop $t_vdd_r $vdd_y
 
 # Top plate compensation from out to sum, top plate on sum, fed with out from above the core
-box values 0 0 0 0
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 compensation w $compensation_side l $compensation_side
-set def [instance list celldef compensation]
-writeall force $def
-set shapes [read_cell $def]
+set shapes [generate sky130_fd_pr__cap_mim_m3_1 compensation w $compensation_side l $compensation_side]
 lassign [dict get $shapes bbox] bx1 by1 bx2 by2
 set comp_x [expr {107.6 - $bx1}]
 set comp_y 37.0
@@ -871,11 +868,7 @@ cut 2 $x_comp_out $y_out_line
 trunk $x_comp_out $comp_y $y_out_line
 
 # ---------------------------------------------------------------- Miller compensation
-box values 0 0 0 0
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 miller w [lindex $ota(miller) 0] l [lindex $ota(miller) 1]
-set def [instance list celldef miller]
-writeall force $def
-set shapes [read_cell $def]
+set shapes [generate sky130_fd_pr__cap_mim_m3_1 miller w [lindex $ota(miller) 0] l [lindex $ota(miller) 1]]
 lassign [dict get $shapes bbox] bx1 by1 bx2 by2
 set miller_x [expr {43.5 - $bx1}]
 set miller_y [expr {25.0 - $by1}]
@@ -885,12 +878,8 @@ set miller_top_left [expr {$miller_x + $px1}]
 set miller_right [expr {$miller_x + $bx2}]
 
 # Zero resistor, first at its lower end
-box values 0 0 0 0
-magic::gencell sky130::sky130_fd_pr__res_high_po_[string map {. p} [format %.2f [lindex $ota(zero) 0]]] zero \
-    l [lindex $ota(zero) 1] guard 0
-set def [instance list celldef zero]
-writeall force $def
-set shapes [read_cell $def]
+set shapes [generate sky130_fd_pr__res_high_po_[string map {. p} [format %.2f [lindex $ota(zero) 0]]] zero \
+    l [lindex $ota(zero) 1] guard 0]
 set heads [lsort -real -index 1 [dict get $shapes xpolycontact]]
 lassign [lindex $heads 0] hx1 hy1 hx2 hy2
 set x_zero 38.0
