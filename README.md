@@ -55,7 +55,7 @@ The core contains the OTA, Cf, the 14 fF top plate compensation capacitor, the f
 
 ## Block benches
 
-These figures are from `make blocks` at typical, `make ota-gain` (ff_hot and ss_cold), `make comparator-offset` (20 seeds) and `make mismatch` (20 seeds), run on 19 Dec 2026. fcf_core is its extraction wherever a bench uses it, and fcf_ota on its own is its schematic without wire loads. They check each block against its share of the budget and gate nothing.
+These figures are from `make blocks` at typical, `make ota-gain` (ff_hot and ss_cold), `make comparator-offset` (20 seeds) and `make mismatch` (20 seeds), each run on 19 Dec 2026 on the design as committed. fcf_core is its extraction wherever a bench uses it, and fcf_ota on its own is its schematic without wire loads. They check each block against its share of the budget and gate nothing.
 
 | Block | Figure | Value | Budget |
 |---|---|---|---|

@@ -59,7 +59,7 @@ The sink's cascode line is filtered by 1.07 Mohm and 10 pF, so it must be charge
 3. Keep `rst_n` low for at least 8 us after vdd, `ibias` and the references are within range.
 4. Release `rst_n`. `bias_fast` falls on the next clock edge, and the trim or the frames start.
 
-A reset of the logic later on needs no wait, because the line stays charged. The `powerup` bench runs this sequence at every corner with a 1 us ramp. The line is within 0.1 mV of its final value at the release, and the trim that follows meets the residual limit (see the README).
+A reset of the logic later on needs no wait, because the line stays charged. The `powerup` bench runs this sequence at every corner with a 1 us ramp. In the CI run of 19 Dec 2026 (extracted core, other blocks on their schematics) the line is within 0.11 mV of its final value at the release (`line_error_mv`), and the trim that follows meets the residual limit (see the README).
 
 ## Trim procedure
 

@@ -32,7 +32,7 @@ Each entry is a failure met while the first cut was designed, with its cause and
 | The cascode put 134 fF on isig (197 fF at ff_hot) | The sensor's 1 pF seen through a gm ro of about 8.5 at L = 0.15 | L = 0.18 and W = 96 um, 70 fF (98 fF at ff_hot) |
 | The input time constant is 2.9 to 3.95 ns at 20 uA against the plan's 2.5 ns | A pfet of the kit reaches at most about 17.5 gm/Id at 20 uA, so 1 pF alone gives 2.9 ns | None yet. The signal step comes in the flattop, 25 ns (seven time constants) before window 2 opens, so the frame rows do not see it |
 | After a 1 us supply ramp with the logic's reset released 0.24 us later, the trim ended at coarse 1111 and fine 1111 | The sink's cascode line is filtered by 1.07 Mohm and 10 pF, and was at 0.46 V of its 1.3 V at 2.7 us | A bypass switch across the filter, held on by `bias_fast` while the logic is in reset |
-| With the bypass and the reset released 2 us after the ramp, the line was still 12 mV (tt) to 19 mV (ss_cold) low, and kept rising after the trim | With the filter bypassed, the line follows the replica's diode node, whose impedance is mostly the replica's 60 kohm of resistors. With 10 pF that is a 0.7 us time constant | The power-up sequence holds `rst_n` low 8 us after the ramp. The `powerup` bench reads the line within 0.1 mV of its final value at the release |
+| With the bypass and the reset released 2 us after the ramp, the line was still 12 mV (tt) to 19 mV (ss_cold) low, and kept rising after the trim | With the filter bypassed, the line follows the replica's diode node, whose impedance is mostly the replica's 60 kohm of resistors. With 10 pF that is a 0.7 us time constant | The power-up sequence holds `rst_n` low 8 us after the ramp. The `powerup` bench reads the line within 0.11 mV of its final value at the release, at every corner |
 | isig capacitance of the sink reached 67 fF at ff_hot | The steering switch runs in triode there | Kept L = 0.3, because L = 0.15 switches put the c0 cascode in triode at ss_cold |
 | A point read of the sink current moved by 0.02 to 0.09 uA with the time step | Trapezoidal ringing in the source current | The benches average over 50 ns |
 
