@@ -52,7 +52,7 @@ The ADC samples `out` on the rising edge of `sample`, 40 ns after window 2 close
 
 ## Power-up
 
-The sink's cascode line is filtered by 1.07 Mohm and 10 pF, so it must be charged before the first trim step. While `rst_n` is low, fcf_ctrl holds `bias_fast` high and the filter is bypassed. The line then follows the sink's replica, which settles with a time constant of about 0.7 us. To power up, you follow these steps:
+The sink's cascode line is filtered by 1.07 Mohm and 10 pF, so it must be charged before the first trim step. While `rst_n` is low, fcf_ctrl holds `bias_fast` high and the filter is bypassed. The line then follows the sink's replica, which settles with a time constant of about 0.7 us (powerup bench, schematic, tt). To power up, you follow these steps:
 
 1. Hold `rst_n` low.
 2. Ramp vdd, and bring up `ibias`, `vref`, `vdump` and `vcasc` with it.
@@ -74,7 +74,7 @@ Each trim step resets Cf, integrates the residual for one unflipped window and s
 
 ## Layout
 
-fcf_core is drawn in Magic from the kit's device generators by layout/fcf_core.tcl (`make layout`). It measures 128 x 61.5 um (7,951 um2). Every channel bench simulates it from its extraction, capacitance only, while the other blocks are simulated on their schematics.
+fcf_core is drawn in Magic from the kit's device generators by layout/fcf_core.tcl (`make layout`). It measures 128 x 61.5 um (7,951 um2, from `signoff run signoff/fcf_core.toml` in the CI run of 19 Dec 2026). Every channel bench simulates it from its extraction, capacitance only, while the other blocks are simulated on their schematics.
 
 ![fcf_core layout](fcf_core_layout.png)
 
