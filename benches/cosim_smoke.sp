@@ -6,10 +6,15 @@ Sequencer through d_cosim
 * supply
 vsupply vdd 0 {vdd}
 
-* clock, reset and trim request
+* clock, reset and trim request, then a second reset that loads stored codes
 vclk clk 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
-vrst_n rst_n 0 pwl(0 0 22n 0 22.1n {vdd})
-vtrim trim 0 {vdd}
+vrst_n rst_n 0 pwl(0 0 22n 0 22.1n {vdd} 2500n {vdd} 2500.1n 0 2602n 0 2602.1n {vdd})
+vtrim trim 0 pwl(0 {vdd} 2450n {vdd} 2450.1n 0)
+vload load 0 pwl(0 0 2450n 0 2450.1n {vdd})
+
+* stored codes: coarse 0101, fine 1010
+vcoarse_high coarse_high 0 {vdd}
+vcoarse_low coarse_low 0 0
 
 * Decision pattern 1 0 1 1 for the coarse steps and 0 1 1 0 for the fine
 * steps, so the trim must end at coarse 1011 and fine 0110. Each level is
@@ -22,11 +27,11 @@ vdec dec 0 pwl(0 {vdd} 150n {vdd} 150.2n 0 250n 0 250.2n {vdd}
 * (about a kit flop's clock to output) and 100 ps edges out.
 
 * bridges into the logic
-aclock_in [clk rst_n trim dec] [clk_d rst_n_d trim_d dec_d] to_logic
+aclock_in [clk rst_n trim dec load coarse_low coarse_high] [clk_d rst_n_d trim_d dec_d load_d low_d high_d] to_logic
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 
 * sequencer
-asequencer [clk_d rst_n_d trim_d dec_d]
+asequencer [clk_d rst_n_d trim_d dec_d load_d low_d high_d low_d high_d high_d low_d high_d low_d]
 + [rst_d swin_d flip_d strobe_d c3_d c2_d c1_d c0_d f3_d f2_d f1_d f0_d done_d sample_d fast_d]
 + sequencer
 .model sequencer d_cosim simulation="$ROOT/build/cosim/fcf_ctrl_cosim.so" delay=300p
@@ -69,7 +74,7 @@ cload_f0 f0 0 20f
 cload_done done 0 20f
 cload_sample sample 0 20f
 
-.tran 0.1n 2.5u
+.tran 0.1n 3.2u
 
 * windows on the analog side: trim coarse, trim fine, frame
 .meas tran coarse_window trig v(swin) val={vdd/2} rise=1 targ v(swin) val={vdd/2} fall=1
@@ -111,6 +116,20 @@ cload_sample sample 0 20f
 .meas tran f0_v find v(f0) at=2.4u
 .meas tran coarse_code param='8*(c3_v > vdd/2) + 4*(c2_v > vdd/2) + 2*(c1_v > vdd/2) + (c0_v > vdd/2)'
 .meas tran fine_code param='8*(f3_v > vdd/2) + 4*(f2_v > vdd/2) + 2*(f1_v > vdd/2) + (f0_v > vdd/2)'
+
+* stored codes after the load, which must read coarse 5 and fine 10
+.meas tran load_length trig v(rst_n) val={vdd/2} rise=2 targ v(done) val={vdd/2} rise=2
+.meas tran load_ns param='load_length*1e9'
+.meas tran c3_load find v(c3) at=3.1u
+.meas tran c2_load find v(c2) at=3.1u
+.meas tran c1_load find v(c1) at=3.1u
+.meas tran c0_load find v(c0) at=3.1u
+.meas tran f3_load find v(f3) at=3.1u
+.meas tran f2_load find v(f2) at=3.1u
+.meas tran f1_load find v(f1) at=3.1u
+.meas tran f0_load find v(f0) at=3.1u
+.meas tran loaded_coarse param='8*(c3_load > vdd/2) + 4*(c2_load > vdd/2) + 2*(c1_load > vdd/2) + (c0_load > vdd/2)'
+.meas tran loaded_fine param='8*(f3_load > vdd/2) + 4*(f2_load > vdd/2) + 2*(f1_load > vdd/2) + (f0_load > vdd/2)'
 
 .control
 set num_threads=1

@@ -6,14 +6,17 @@ Vclock clock_free 0 PULSE(0 {vdd} 5n 0.1n 0.1n 4.9n 10n)
 Vrst_n rst_n 0 PWL(0 0 {reset_release} 0 {reset_release + 0.1n} {vdd})
 Vtrim trim 0 {vdd}
 
+* load held low, and the stored code pins tied to it
+Vload load 0 0
+
 * into the logic
-ato_logic [clock_free run rst_n trim dec] [clock_free_d run_d rst_n_d trim_d dec_d] to_logic
+ato_logic [clock_free run rst_n trim dec load] [clock_free_d run_d rst_n_d trim_d dec_d load_d] to_logic
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 aclock_gate [clock_free_d run_d] clock_d clock_gate
 .model clock_gate d_and rise_delay=10p fall_delay=10p
 
 * sequencer
-asequencer [clock_d rst_n_d trim_d dec_d]
+asequencer [clock_d rst_n_d trim_d dec_d load_d load_d load_d load_d load_d load_d load_d load_d load_d]
 + [rst_d swin_d flip_d strobe_d c3_d c2_d c1_d c0_d f3_d f2_d f1_d f0_d done_d sample_d fast_d]
 + sequencer
 .model sequencer d_cosim simulation="$ROOT/build/cosim/fcf_ctrl_cosim.so" delay=300p

@@ -5,6 +5,9 @@ module fcf_ctrl (
     input  logic       rst_n,
     input  logic       trim,
     input  logic       dec,
+    input  logic       load,
+    input  logic [3:0] coarse_in,
+    input  logic [3:0] fine_in,
     output logic       rst,
     output logic       swin,
     output logic       flip,
@@ -90,7 +93,7 @@ module fcf_ctrl (
             sample <= 1'b0;
 
             case (phase)
-                // Choose trim or frames once after reset
+                // Choose trim, code load or frames once after reset
                 START: begin
                     phase     <= RESET;
                     remaining <= RESET_LAST;
@@ -98,6 +101,10 @@ module fcf_ctrl (
                         trimming <= 1'b1;
                         coarse   <= 4'b1000;
                         fine     <= 4'b0001;
+                    end else if (load) begin
+                        coarse <= coarse_in;
+                        fine   <= fine_in;
+                        done   <= 1'b1;
                     end
                 end
 
