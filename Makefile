@@ -5,6 +5,7 @@ CONFIG := signoff/fcf.toml
 CONFIGS := signoff/fcf.toml signoff/fcf_core.toml
 
 .PHONY: all setup frame unit test signoff blocks ota-gain comparator-offset mismatch layout layout-plot clean
+.PHONY: model-parameters model-mismatch model-records datasheet-plots
 
 all: cosim
 
@@ -59,6 +60,64 @@ layout:
 # Picture of the core layout for the documents
 layout-plot: layout
 	$(PYTHON_EXE) scripts/plot_layout.py build/layout/fcf_core.gds doc/fcf_core_layout.png --width 1200
+
+# Short benches at the crossed corners, one run at a time, outside CI
+# Every run goes ahead after a failure, so that one pass lists them all, and the target fails at the end.
+CROSSED_CONFIG := crossed/fcf_crossed.toml
+CROSSED_CORNERS := ss_cold_1v89 ff_hot_1v71 ss_hot_rc_low ss_cold_rc_low ff_hot_rc_high ff_cold_rc_high sf_hot sf_cold fs_hot fs_cold
+CROSSED_BENCHES := $(BLOCK_BENCHES) step loop
+.PHONY: crossed
+crossed: setup all
+	test -f build/layout/fcf_core.gds || $(MAKE) layout
+	mkdir -p build/crossed
+	rm -f build/crossed/failed.txt
+	for corner in $(CROSSED_CORNERS); do \
+		for bench in $(CROSSED_BENCHES); do \
+			signoff sim $(CROSSED_CONFIG) $$bench --corner $$corner --samples 0 --out build/crossed/$${bench}_$$corner \
+				> build/crossed/$${bench}_$$corner.log 2>&1 \
+				|| echo "$$bench $$corner exit $$?" >> build/crossed/failed.txt; \
+			cat build/crossed/$${bench}_$$corner.log; \
+		done; \
+	done
+	@if test -s build/crossed/failed.txt; then echo "crossed: failed runs"; cat build/crossed/failed.txt; exit 1; fi
+	@echo "crossed: every run completed, rows met"
+
+# Control logic through the stock OpenROAD flow, in build/flow
+.PHONY: flow
+flow: setup
+	$(PYTHON) -m scripts.flow
+
+# Control logic in Icarus: the self-checking bench and the reset test
+# trim-population trims 1,000 mismatch draws with the logic and writes doc/trim_residual_histogram.png
+.PHONY: logic trim-population
+logic: setup
+	$(PYTHON) -m logic.bench
+	$(PYTHON) -m logic.reset
+
+trim-population: setup
+	$(PYTHON) -m logic.population
+
+# Channel model: typical parameters and mismatch sigmas for model/parameters, then long records
+model-parameters: setup all layout
+	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/model_tt
+	cp build/model_tt/spec/model/tt/parameters.json model/parameters/tt.json
+
+model-mismatch: setup all
+	signoff sim $(CONFIG) sink_dac offsets --corner tt --samples 20 --out build/model_mismatch
+	$(PYTHON) -m model.mismatch build/model_mismatch model/parameters/mismatch.json \
+		--command "signoff sim $(CONFIG) sink_dac offsets --corner tt --samples 20"
+
+model-records: setup
+	$(PYTHON) -m model.records --frames 10000
+
+# Datasheet curves at typical, schematic and extracted core side by side
+datasheet-plots: setup all layout
+	signoff sim $(CONFIG) inl step --corner tt --samples 0 --schematic --out build/datasheet_schematic
+	signoff sim $(CONFIG) inl step --corner tt --samples 0 --out build/datasheet_extracted
+	$(PYTHON) -m scripts.plot_datasheet transfer build/datasheet_schematic/spec/inl/tt/run.log \
+		build/datasheet_extracted/spec/inl/tt/run.log doc/transfer_tt.png
+	$(PYTHON) -m scripts.plot_datasheet settling build/datasheet_schematic/spec/step/tt/step_out.txt \
+		build/datasheet_extracted/spec/step/tt/step_out.txt doc/settling_tt.png
 
 clean:
 	rm -rf build spec

@@ -37,9 +37,12 @@ class Parameters:
     sink_offset: float
     comparator_offset: float
     comparator_delay: float
-    white_density: float
-    flicker_corner: float
+    noise_frequencies: tuple
+    noise_densities: tuple
     reset_noise: float
+
+
+TABLES = ("gain_levels", "open_loop_gain_db", "noise_frequencies", "noise_densities")
 
 
 def load_parameters(path):
@@ -66,17 +69,20 @@ def parameters_from(values, source="parameters"):
         if name == "corner":
             if not isinstance(value, str) or not value:
                 raise ValueError(f"{source}: corner must be a name")
-        elif name in ("gain_levels", "open_loop_gain_db"):
+        elif name in TABLES:
             value = tuple(_number(source, name, item) for item in value) if isinstance(value, list) else None
             if not value or len(value) < 2:
                 raise ValueError(f"{source}: {name} needs two numbers at least")
         else:
             value = _number(source, name, value)
         checked[name] = value
-    if len(checked["gain_levels"]) != len(checked["open_loop_gain_db"]):
-        raise ValueError(f"{source}: gain_levels and open_loop_gain_db differ in length")
-    if np.any(np.diff(checked["gain_levels"]) <= 0):
-        raise ValueError(f"{source}: gain_levels must rise")
+    for levels, table in (("gain_levels", "open_loop_gain_db"), ("noise_frequencies", "noise_densities")):
+        if len(checked[levels]) != len(checked[table]):
+            raise ValueError(f"{source}: {levels} and {table} differ in length")
+        if np.any(np.diff(checked[levels]) <= 0):
+            raise ValueError(f"{source}: {levels} must rise")
+    if min(checked["noise_frequencies"]) <= 0 or min(checked["noise_densities"]) <= 0:
+        raise ValueError(f"{source}: noise table must be positive")
     for name in ("feedback_capacitance", "feedback_factor", "settling_time_constant", "coarse_unit", "fine_unit",
                  "cascode_gain"):
         if checked[name] <= 0:
@@ -86,8 +92,8 @@ def parameters_from(values, source="parameters"):
 
 def save_parameters(path, parameters, generated_by):
     values = {field.name: getattr(parameters, field.name) for field in fields(Parameters)}
-    values["gain_levels"] = list(values["gain_levels"])
-    values["open_loop_gain_db"] = list(values["open_loop_gain_db"])
+    for name in TABLES:
+        values[name] = list(values[name])
     Path(path).write_text(json.dumps({"generated_by": generated_by, "parameters": values}, indent=2) + "\n")
 
 
@@ -213,9 +219,9 @@ def settled_output(charge, parameters, residual=0.0, noise=0.0):
 # Noise
 
 def noise_density(frequency, parameters):
-    """Output noise density of the integrator (V^2/Hz): white with a flicker corner."""
-    frequency = np.asarray(frequency, float)
-    return parameters.white_density * (1 + parameters.flicker_corner / frequency)
+    """Output noise density of the integrator (V^2/Hz), interpolated in log-log over the table."""
+    logarithm = np.interp(np.log(frequency), np.log(parameters.noise_frequencies), np.log(parameters.noise_densities))
+    return np.exp(logarithm)
 
 
 def frame_weight(frequency):
@@ -223,8 +229,8 @@ def frame_weight(frequency):
     return 16 * np.sin(np.pi * frequency * WINDOW) ** 2 * np.sin(np.pi * frequency * WINDOW_SPACING) ** 2
 
 
-def frame_noise(parameters, top_frequency=2e9, points=200001):
-    """Frame noise rms (V): the weighted density integrated, with kT/C of the reset added."""
-    frequency = np.linspace(top_frequency / (points - 1), top_frequency, points)
+def frame_noise(parameters, points=200001):
+    """Frame noise rms (V): the weighted density integrated over the table's span, with kT/C of the reset added."""
+    frequency = np.linspace(parameters.noise_frequencies[0], parameters.noise_frequencies[-1], points)
     variance = np.trapezoid(noise_density(frequency, parameters) * frame_weight(frequency), frequency)
     return math.sqrt(variance + parameters.reset_noise ** 2)

@@ -71,8 +71,14 @@ def header_at(header, temperature):
     return "\n".join(lines + [f".temp {temperature}"]) + "\n"
 
 
+def supplied_by_signoff(path):
+    """Cell schematics and kit libraries, which the signoff netlist already holds."""
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")).resolve()
+    return path.is_relative_to(ROOT / "cells") or path.is_relative_to(kit)
+
+
 def bench_body(path, nested=False):
-    """A bench deck with the project's includes read in, less its title, kit library and .end."""
+    """A bench deck with the project's includes read in, less its title, kit library, cell schematics and .end."""
     path = Path(path)
     lines = path.read_text().replace("$ROOT", str(ROOT)).splitlines()
     body = []
@@ -84,7 +90,9 @@ def bench_body(path, nested=False):
         if first == ".end":
             break
         if first == ".include":
-            body.append(bench_body((path.parent / words[1].strip('"')).resolve(), nested=True))
+            included = (path.parent / words[1].strip('"')).resolve()
+            if not supplied_by_signoff(included):
+                body.append(bench_body(included, nested=True))
             continue
         body.append(line)
     return "\n".join(body) + "\n"

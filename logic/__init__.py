@@ -1,0 +1,1 @@
+"""Testbenches of fcf_ctrl around the channel model"""

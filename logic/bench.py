@@ -1,0 +1,27 @@
+"""Self-checking bench of fcf_ctrl"""
+
+import sys
+
+from .harness import HarnessError, channel_inputs, output_folder
+from .simulation import simulate
+
+TESTS = ("frame_timing", "trim_search", "code_load", "reset_in_phase")
+
+
+def main():
+    try:
+        channel_inputs()
+        records = simulate("logic.testbench", TESTS, output_folder("logic"))
+    except (HarnessError, ValueError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
+
+    # Print the counts
+    for name, record in records.items():
+        print(f"logic: {name}, {record['cases']} cases, {record['failures']} failed")
+    print(f"failures = {sum(record['failures'] for record in records.values())}")
+    print(f"cases = {sum(record['cases'] for record in records.values())}")
+
+
+if __name__ == "__main__":
+    main()
