@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any design work, by reviewers who had only the requirements and the plan.
 They worked concrete cases through it and reported the faults below, each with the case that fails.
 A second reading of the plan added the last two rows. Each fix is in the design, and each row names the
-bench or run that now covers it. A run named here as not built yet is listed in ``signoff/pending``.
+bench or run that now covers it. Rows 17 to 21 came from the review of the model, the logic bench and the
+planted faults.
 
 .. list-table::
    :header-rows: 1
@@ -22,7 +23,8 @@ bench or run that now covers it. A run named here as not built yet is listed in 
      - Both benches hold one settle phase and one reset phase for 400 ns and take the final value at
        the end of the hold. The reset switch is sized for R Cf under 5 ns
      - ``step`` bench (held phases from its own sources) and ``frame`` bench (held by stopping the
-       bench clock). The planted slow-OTA or slow-reset fault is not built yet
+       bench clock). The planted fault ``fault_circuit_settle`` (reset pfet at a fifth of its width)
+       fails ``settle``
    * - 2
      - The residual was read at the end of window 2, where the OTA still trails the ramp by 4 to
        9 mV, adding to the top-plate error
@@ -69,8 +71,10 @@ bench or run that now covers it. A run named here as not built yet is listed in 
      - The model left out the charge that ``isig`` takes to VDUMP when window 2 closes, 3.0 mV of
        full-scale output at ss_hot
      - Medium
-     - The model adds C_isig times the tracking error at each window's end. C_isig is kept small
-     - ``model`` bench, not built yet
+     - The model's core frames drive ``isig`` loaded with the capacitance that the sink and the
+       cascode show there, and window 2's length is read from the charge that VDUMP did not
+       receive, so the charge lost at the window's edges is part of the fitted window
+     - ``model`` bench at every corner (``error_mv``)
    * - 9
      - The plan's CI time counted about 100 CPU minutes where every run adds up to 150 to 160
      - Medium
@@ -82,7 +86,7 @@ bench or run that now covers it. A run named here as not built yet is listed in 
      - Medium
      - flip falls one cycle after rst rises
      - ``cosim_smoke`` prints ``unflip_after_rst_ns``; the ``frame`` bench waveform shows the
-       reset edge. The logic bench is not built yet
+       reset edge; the ``logic`` bench checks every output cycle by cycle over a frame
    * - 11
      - Code bits that switched cascode gates between the bias line and ground drew charge from the
        filtered bias line. At 110 uA it drops 18 mV, the sink loses 3.3 uA, and the trim settles
@@ -132,3 +136,46 @@ bench or run that now covers it. A run named here as not built yet is listed in 
      - The phase generators and gate drivers form their own leaf, fcf_flip_drive, which stays a
        schematic with estimated wire loads of 4 to 8 fF on every phase line
      - Every channel bench simulates fcf_flip_drive beside the extracted core
+   * - 17
+     - A row still missed after three attempts could be released as it stands, because nothing
+       marks it apart from a row that is merely late
+     - Medium
+     - Such a row stays in ``signoff/pending`` with its best figure and the attempts in
+       doc/failures.md, and only the lock's ``out_of_reach`` mark releases it. No row is in that
+       state now
+     - ``signoff/pending``, printed by every CI run. The release bars of ``signoff run --release``
+       allow nothing open (that run is not part of CI)
+   * - 18
+     - The model refits its parameters from whatever circuit it is given, so a circuit slip that
+       the model describes (a fine unit resistor of the wrong length) moves the model and the
+       transistors together, and the ``model`` row still passes
+     - High
+     - The model's fault is caught by a row that the refit cannot follow: the own row
+       ``sink_fine_step`` holds the sink DAC bench's fine step error to 0.05 uA
+     - ``fault_circuit_model`` (one fine unit 164 um long in place of 264 um) fails
+       ``sink_fine_step`` with 0.109 uA at tt
+   * - 19
+     - fcf_core is simulated from its extraction, so a fault that patches only its schematic
+       leaves every simulated figure unchanged and is never caught
+     - High
+     - A fault in the core patches cells/fcf_core.spice and layout/fcf_core.tcl together and
+       rebuilds the layout (``build = "make layout"``)
+     - ``fault_circuit_settle`` and ``fault_layout``
+   * - 20
+     - A logic bench with its own idea of the channel could pass a trim that the fitted channel
+       fails, for example with a different sign of ``dec`` or other window lengths
+     - High
+     - The logic bench drives ``dec`` from model/channel.py, with the parameters that the
+       ``model`` bench fits at tt (model/parameters/tt.json, made by ``make model-parameters``)
+       and the mismatch sigmas of the block mismatch runs
+     - ``logic`` bench (``failures``), ``fault_logic`` (fine search kept on ``dec`` low) and
+       ``make trim-population``
+   * - 21
+     - ``rst_n`` clears every register asynchronously and its release is not synchronised, so a
+       release close to a clock edge can leave the registers in different phases
+     - Medium
+     - No synchroniser in the macro, so that the frame benches keep their timing. The datasheet
+       asks for a release in step with ``clk``, and the flow times recovery and removal against
+       the clock
+     - ``flow`` bench. Its SDC times the release against ``clk``, so recovery and removal are
+       timed with the other paths

@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while the first cut was designed, with its cause and the fix. Figures are from block benches at the typical corner unless stated.
+Each entry is a failure met while the design and its benches were built, with its cause and the fix. Figures are from block benches at the typical corner unless stated.
 
 ## OTA and bias
 
@@ -52,3 +52,6 @@ Each entry is a failure met while the first cut was designed, with its cause and
 | The noise analysis stopped at its operating point, and later found no plot ``noise1`` | The integrator with a 10 Mohm DC path is stiff for the operating point, and plot numbers depend on earlier analyses | A nodeset at 1.15 V on out, sum and inn, and ``setplot previous`` after the analysis |
 | Code readout in the trim bench failed with "ambiguous output redirect" | ``>`` in a control-language ``let`` is an output redirect | ``gt`` in its place |
 | Vectors of the first operating point were gone after the second | A new analysis makes a new current plot | Each figure is printed right after its own analysis |
+| The model's core ramp read Cf as 1.59 pF at tt | The control PWLs had ``r=0``, so they repeated from their last point and the window opened 30 ns late | No repeat on sources that run once |
+| The model's core ramp then read Cf as 1.90 pF at ss_cold, and the fit moved the window by 29 ns to make up for it | A 100 ns unflipped ramp does not integrate at I / Cf: the output falls fast for 30 ns, pauses, and then falls at about 85% of the rate, so no interval gives Cf | Window 2 is read from the charge that VDUMP does not receive in a frame, and Cf from the swing that this charge makes. Cf is 1.071 pF at tt and 1.198 pF at ss_cold |
+| Block benches run from the project's folder stopped on "Vsat at current temperature is not positive" for the OTA's two-finger pfets | The kit's binned library, which the standalone decks load, fails its parameter check in bin 13 of the pfet (the OTA's 6/1 two-finger reference). The signoff header loads the continuous models | Every bench is run through ``signoff sim``. The cause in the binned library was not followed up |
