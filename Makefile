@@ -5,7 +5,7 @@ CONFIG := signoff/fcf.toml
 CONFIGS := signoff/fcf.toml signoff/fcf_core.toml
 
 .PHONY: all setup frame unit test signoff blocks ota-gain comparator-offset mismatch layout layout-plot clean
-.PHONY: model-parameters model-mismatch model-records datasheet-plots
+.PHONY: model-parameters model-mismatch model-records datasheet-plots datasheet-margins
 
 all: cosim
 
@@ -118,6 +118,10 @@ datasheet-plots: setup all layout
 		build/datasheet_extracted/spec/inl/tt/run.log doc/transfer_tt.png
 	$(PYTHON) -m scripts.plot_datasheet settling build/datasheet_schematic/spec/step/tt/step_out.txt \
 		build/datasheet_extracted/spec/step/tt/step_out.txt doc/settling_tt.png
+
+# Datasheet margins at every corner: latest signal arrival at 20 uA and overload recovery
+datasheet-margins: setup all layout
+	signoff sim $(CONFIG) arrival overload --samples 0 -j 4 --out build/datasheet_margins
 
 clean:
 	rm -rf build spec

@@ -11,12 +11,13 @@ alpen-flip is the readout front end of one pixel of an X-ray camera chip, a hard
      c[3:0], f[3:0] --->| sink  |  +---------------------------------------------+   v
                         +-------+        ibias --> bias --> OTA, sink replica     comparator --> dec
                           vsss                                                       ^ vref, strobe
- fcf_ctrl (SystemVerilog): clk, rst_n, trim, dec --> rst, swin, flip, strobe, coarse, fine, done, sample
+ fcf_ctrl (SystemVerilog): clk, rst_n, trim, dec, load, coarse_in, fine_in
+                           --> rst, swin, flip, strobe, coarse, fine, done, sample, bias_fast
 ```
 
 ## Results
 
-Every figure below comes from `signoff run signoff/fcf.toml` in the CI run of 19 Dec 2026, at the five corners tt, ss_hot, ss_cold, ff_hot and ff_cold, and at the typical corner with ten fixed mismatch seeds where the row says so. The filter core (fcf_core) is simulated from its layout, extracted by Magic with capacitance only. Every other block is simulated on its schematic, hand-written SPICE with junction areas and estimated wire loads. The model does not exist yet. The figure given is the worst over the row's runs.
+Every figure below comes from `signoff run signoff/fcf.toml` in the CI run of 19 Dec 2026 on a clean clone, at the five corners tt, ss_hot, ss_cold, ff_hot and ff_cold, and at the typical corner with ten fixed mismatch seeds where the row says so. The filter core (fcf_core) is simulated from its layout, extracted by Magic with capacitance only. Every other block is simulated on its schematic, hand-written SPICE with junction areas and estimated wire loads. The figure given is the worst over the row's runs. The run ends in SIGNOFF PASS, and signoff/pending is empty.
 
 | Row | Figure | Limit | Worst at | Source | Bench |
 |---|---|---|---|---|---|
@@ -31,13 +32,27 @@ Every figure below comes from `signoff run signoff/fcf.toml` in the CI run of 19
 | trim | 0.52 uA | at most 1.0 uA | ff_cold, 110 uA | extracted core, other blocks schematic, with the logic | trim |
 | trim_mismatch | 0.58 uA | at most 1.0 uA | tt, 20 uA, seed 4 | extracted core, other blocks schematic, 30 runs | trim |
 | trim_temperature (stretch) | 0.91 uA | at most 3 uA | ss_hot | extracted core, other blocks schematic | trim_temp |
-| model, logic_bench, logic_reset, flow rows | not built yet | | | | |
+| model | 0.22 mV | at most 4 mV | ss_hot | model against extracted core, other blocks schematic | model |
+| logic_bench | 0 failures of 243 cases | 0 | | RTL in Icarus around the model | logic |
+| logic_reset | 0 unknown outputs | 0 | | RTL in Icarus | logic_reset |
+| flow_violations | 0 | 0 | | routed fcf_ctrl, sky130hd | flow |
+| flow_setup | 5.37 ns | at least 0 | slow corner | routed fcf_ctrl, 5% derate | flow |
+| flow_hold | 0.107 ns | at least 0 | fast corner | routed fcf_ctrl, 5% derate | flow |
 | powerup (own) | 0.36 uA | at most 1.0 uA | tt | extracted core, other blocks schematic, with the logic | powerup |
 | sink_code_step (own) | 0.0033 uA | at most 0.1 uA | ss_hot | schematic | sink_step |
+| sink_fine_step (own) | 0.023 uA | at most 0.05 uA | ss_cold | schematic | sink_dac |
 | sample_edge (own) | 39.97 ns | at least 39.5 ns | ss_cold | schematic and logic | cosim_smoke |
 | reset_after_sample (own) | 10.03 ns | at least 9 ns | ff_hot | schematic and logic | cosim_smoke |
 
-The residual bench also prints the part of the error that follows the residual's sign (`odd_mv`, at most 1.6 mV in magnitude) and the part that keeps its sign (`even_mv`, at most 1.1 mV). The noise figure assumes that the OTA's output noise is sampled at the four window edges, which overstates it. The powerup row runs the datasheet's power-up sequence: supply, references and bias ramped over 1 us, `rst_n` released 8 us later, the trim, and the residual through VDUMP.
+The residual bench also prints the part of the error that follows the residual's sign (`odd_mv`) and the part that keeps its sign (`even_mv`). The noise figure assumes that the OTA's output noise is sampled at the four window edges, which overstates it. The powerup row runs the datasheet's power-up sequence: supply, references and bias ramped over 1 us, `rst_n` released 8 us later, the trim, and the residual through VDUMP. The model row compares the model, fitted at the same corner from block runs, with five transistor frames of 0 to 0.8 pC. The flow rows take the stock OpenROAD flow's own reports at the kit's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners.
+
+The same run plants three faults in copies of the project, and each is caught:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| fault_circuit_settle | The reset gate's pfet at a fifth of its width, in the schematic and the layout script | settle, 125 ns at ss_hot |
+| fault_circuit_model | One fine unit resistor of bit 1 164 um long in place of 264 um | sink_fine_step, 0.132 uA at ff_hot |
+| fault_logic | The fine search keeps its bit on `dec` low | logic_bench, 223 failures |
 
 `signoff run signoff/fcf_core.toml` in the same CI run checks the drawn core alone. It ends in SIGNOFF PASS.
 
@@ -55,7 +70,7 @@ The core contains the OTA, Cf, the 14 fF top plate compensation capacitor, the f
 
 ## Block benches
 
-These figures are from `make blocks` at typical, `make ota-gain` (ff_hot and ss_cold), `make comparator-offset` (20 seeds) and `make mismatch` (20 seeds), each run on 19 Dec 2026 on the design as committed. fcf_core is its extraction wherever a bench uses it, and fcf_ota on its own is its schematic without wire loads. They check each block against its share of the budget and gate nothing.
+These figures are from `make blocks` at typical, `make ota-gain` (ff_hot and ss_cold), `make comparator-offset` (20 seeds) and `make mismatch` (20 seeds), each run on 19 Dec 2026 on the design as committed, and from the CI run and the model's make targets where the row says so. fcf_core is its extraction wherever a bench uses it, and fcf_ota on its own is its schematic without wire loads. They check each block against its share of the budget and gate nothing.
 
 | Block | Figure | Value | Budget |
 |---|---|---|---|
@@ -76,8 +91,17 @@ These figures are from `make blocks` at typical, `make ota-gain` (ff_hot and ss_
 | fcf_channel | Rest level at zero charge against VREF, sigma over 20 seeds (range -0.8 to 10.6 mV) | 2.8 mV | |
 | fcf_channel | Comparator offset in the channel, sigma over 20 seeds | 4.39 mV | at most 6 mV |
 | fcf_ctrl | `bias_fast` falls after `rst_n` rises (cosim_smoke) | 3.4 ns | next clock edge |
+| fcf_ctrl | `done` after a code load, from `rst_n` rising (cosim_smoke) | 3.5 ns | next clock edge |
+| fcf_ctrl | Routed on sky130hd: cells, power at the fast corner (flow) | 2,105 um2, 0.315 mW | |
+| model | Cf at tt, ss, ff (model bench in the CI run) | 1.071, 1.198, 0.951 pF | 1 pF drawn |
+| model | Window 2 against 50 ns, over the five corners | -0.13 to +0.04 ns | |
+| model | Rest level against VREF, over the five corners | 2.8 to 7.6 mV | |
+| model | Coarse and fine unit at tt | 7.555, 0.601 uA | 7.5, 0.6 uA |
+| model | Frame noise of the model against the .noise estimate, over the five corners | within 0.4% | |
+| model | 10,000 frames at tt with noise (`make model-records`): INL, rms | 0.008%, 0.99 mV | |
+| model | Trim over 1,000 mismatch draws by fcf_ctrl (`make trim-population`): mean, sigma, worst | 0.28, 0.18, 0.67 uA | at most 1.0 uA |
 
-The cascode's input time constant misses the plan's 2.5 ns because a single pfet of the kit reaches at most about 17.5 gm/Id at 20 uA, so the sensor's 1 pF alone gives 2.9 ns. The signal step comes in the flattop, seven time constants before window 2 opens, so the frame figures do not show it. The comparator's preamplifier takes its bias from the supply through a res_high_po tail, not from `ibias`. It has no feedback loop, so it has no start-up state. The rest level comes from the `offsets` bench, a frame without charge with the code's current cancelled, and the comparator offset in the channel from the same bench, with the output ramped through VREF at 0.1 mV/ns and the comparator strobed every 10 ns.
+The cascode's input time constant misses the plan's 2.5 ns because a single pfet of the kit reaches at most about 17.5 gm/Id at 20 uA, so the sensor's 1 pF alone gives 2.9 ns. The `arrival` bench (`make datasheet-margins`) shows that at 20 uA a full-scale step must reach its midpoint at least 10 ns before window 2 opens for an error under 1 mV. The frame benches bring it 14 ns before, so their figures do not show it. The comparator's preamplifier takes its bias from the supply through a res_high_po tail, not from `ibias`. It has no feedback loop, so it has no start-up state. The rest level comes from the `offsets` bench, a frame without charge with the code's current cancelled, and the comparator offset in the channel from the same bench, with the output ramped through VREF at 0.1 mV/ns and the comparator strobed every 10 ns.
 
 ## Sign-off
 
@@ -95,30 +119,48 @@ The second builds the logic and the core's layout from source, runs the project'
 
 `make blocks` runs the block benches at typical, `make ota-gain` runs the OTA's open-loop gain over the output range at ff_hot and ss_cold, `make comparator-offset` runs the comparator over 20 mismatch seeds, and `make mismatch` runs the channel's rest level and comparator offset over 20 mismatch seeds. `make layout` draws fcf_core into build/layout, and `make layout-plot` writes doc/fcf_core_layout.png from it. `signoff sim signoff/fcf.toml BENCH --corner tt --samples 0` runs one bench at one corner.
 
+The model and the logic have their own targets:
+
+| Target | What it does |
+|---|---|
+| `make model-parameters` | Runs the model bench at tt and keeps its fit in model/parameters/tt.json, which the logic bench reads |
+| `make model-mismatch` | Runs the sink DAC and offsets benches over 20 mismatch seeds and writes the sigmas to model/parameters/mismatch.json |
+| `make model-records` | 10,000 frames on the model with its noise: INL and rms noise |
+| `make logic` | The logic bench and the reset test in Icarus |
+| `make trim-population` | 1,000 mismatch draws trimmed by fcf_ctrl in the logic bench's harness, and doc/trim_residual_histogram.png |
+| `make flow` | fcf_ctrl through the stock OpenROAD flow in build/flow |
+| `make datasheet-plots`, `make datasheet-margins` | The datasheet's curves at tt (schematic and extracted core), and the arrival and overload benches at every corner |
+| `make crossed` | The block benches at ten crossed corners, outside CI (crossed/README.md) |
+
 | Item | Tool | Version seen |
 |---|---|---|
 | Circuit simulation, d_cosim | ngspice | 45 |
 | Logic for d_cosim | Verilator | 5.046 |
 | Layout, extraction and LVS | Magic, netgen, KLayout | 8.3.629, 1.5.321, 0.30.8 |
+| Logic bench and reset test | Icarus Verilog, cocotb | 13.0, 2.1.0 |
+| Logic flow | OpenROAD-flow-scripts with Yosys and OpenROAD, sky130hd | Yosys 0.69, OpenROAD 26Q2 |
 | Sign-off | signoff | 1.6c |
-| Scripts and tests | Python 3 with numpy, pytest, matplotlib | 3.11 |
+| Scripts, model and tests | Python 3 with numpy, pytest, matplotlib | 3.11 |
 
 ## Run times
 
-One ngspice thread a run. Times are wall-clock seconds of one run (the median), taken from the file times in each run's folder of the CI run on a clean clone on 19 Dec 2026 on 8 cores. That `signoff run signoff/fcf.toml` took 5.7 minutes, `signoff run signoff/fcf_core.toml` under a minute, and the whole of .ci/run 6.0 minutes (42 CPU minutes).
+One ngspice thread a run. Times are wall-clock seconds of one run (the median), taken from the file times in each run's folder of the CI run on a clean clone on 19 Dec 2026 on 8 cores. That `signoff run signoff/fcf.toml` took 6.9 minutes, of which the three planted faults took 39 s, `signoff run signoff/fcf_core.toml` under a minute, and the whole of .ci/run 7.2 minutes (47 CPU minutes).
 
 | Bench | Runs | Seconds a run | What it runs |
 |---|---|---|---|
-| frame | 5 | 50 | fcf_channel with fcf_ctrl in d_cosim: trim at 65 uA, frames of 0 and 0.8 pC, settle and reset held 400 ns |
+| frame | 5 | 40 | fcf_channel with fcf_ctrl in d_cosim: trim at 65 uA, frames of 0 and 0.8 pC, settle and reset held 400 ns |
 | trim | 45 | 29 | Trim at 20, 65 and 110 uA at five corners, and 30 mismatch runs |
 | powerup | 5 | 75 | Supply ramp, 8 us in reset, trim at 65 uA, residual through VDUMP |
-| trim_temp | 5 | 26 | Trim at 27 C, then the residual at -20 and 85 C |
-| step | 5 | 14 | Full-scale frame at fixed codes, settle and reset held 400 ns |
-| inl | 5 | 36 | Nine frames from 0 to 0.8 pC |
-| residual | 5 | 15 | Frames with +3, 0 and -3 uA of residual |
-| loop | 5 | 3 | Tian probe at the inn/sum join, integrating and reset configurations |
-| noise | 5 | 6 | .noise of the integrating configuration, frame weighting in Python |
-| cosim_smoke, sink_step | 5 each | 9, 2 | Frame order on the analog side, sink current after a code change |
+| model | 5 | 63 | Block runs for the fit (sink, OTA gain, loop, trim window, comparator, noise, core frames), then the INL bench's frames |
+| trim_temp | 5 | 29 | Trim at 27 C, then the residual at -20 and 85 C |
+| step | 5 | 13 | Full-scale frame at fixed codes, settle and reset held 400 ns |
+| inl | 5 | 32 | Nine frames from 0 to 0.8 pC |
+| residual | 5 | 13 | Frames with +3, 0 and -3 uA of residual |
+| loop | 5 | 4 | Tian probe at the inn/sum join, integrating and reset configurations |
+| noise | 5 | 5 | .noise of the integrating configuration, frame weighting in Python |
+| flow | 1 | 74 | fcf_ctrl through the OpenROAD flow, slow and fast corners |
+| logic, logic_reset | 1 each | 3, under 1 | fcf_ctrl in Icarus |
+| cosim_smoke, sink_step, sink_dac | 5 each | 10, 1, under 1 | Frame order and code load on the analog side, sink current after a code change, sink steps |
 
 ## Files
 
@@ -129,7 +171,11 @@ One ngspice thread a run. Times are wall-clock seconds of one run (the median), 
 | layout/ | The Magic script that draws fcf_core |
 | rtl/ | fcf_ctrl, its d_cosim wrapper and build |
 | benches/ | ngspice decks and their shared bench conditions |
-| scripts/ | Command benches (noise, trim_temp), the settling and INL measurements that the benches run after ngspice, and the frame and layout plots |
-| tests/ | Tests of the scripts, and the planted faults in tests/faults |
+| model/ | The channel model, its fit (the model bench), the mismatch sigmas, the long records, and the fitted parameters in model/parameters |
+| logic/ | The cocotb bench of fcf_ctrl around the model, the reset test and the trim population |
+| flow/ | OpenROAD flow settings and constraints of fcf_ctrl |
+| scripts/ | Command benches (noise, trim_temp, flow), the settling and INL measurements that the benches run after ngspice, and the plots |
+| tests/ | Tests of the scripts, the model and the logic harness, their inputs in tests/cases, and the planted faults in tests/faults |
 | signoff/ | Configuration, locked limits and the pending list |
+| crossed/ | Block benches at crossed corners, outside CI |
 | doc/ | Datasheet, design review, design failures |
