@@ -45,15 +45,21 @@ class Parameters:
 TABLES = ("gain_levels", "open_loop_gain_db", "noise_frequencies", "noise_densities")
 
 
-def load_parameters(path):
-    """Parameters from a JSON file. A missing, extra or non-numeric entry raises ValueError."""
+def read_table(path, name):
+    """One named table of a JSON file; a file that is not JSON or lacks the table raises ValueError."""
     try:
         raw = json.loads(Path(path).read_text())
     except json.JSONDecodeError as error:
         raise ValueError(f"{path}: not JSON: {error}") from None
-    values = raw.get("parameters") if isinstance(raw, dict) else None
+    values = raw.get(name) if isinstance(raw, dict) else None
     if not isinstance(values, dict):
-        raise ValueError(f"{path}: no 'parameters' table")
+        raise ValueError(f"{path}: no '{name}' table")
+    return values
+
+
+def load_parameters(path):
+    """Parameters from a JSON file. A missing, extra or non-numeric entry raises ValueError."""
+    values = read_table(path, "parameters")
     return parameters_from(values, source=str(path))
 
 
@@ -166,12 +172,8 @@ MISMATCH_KEYS = ("coarse_bit_sigma", "fine_bit_sigma", "comparator_offset_sigma"
 
 def load_mismatch(path):
     """Mismatch sigmas: one per coarse and fine bit (A, LSB first), and the comparator offset's (V)."""
-    try:
-        raw = json.loads(Path(path).read_text())
-    except json.JSONDecodeError as error:
-        raise ValueError(f"{path}: not JSON: {error}") from None
-    values = raw.get("mismatch") if isinstance(raw, dict) else None
-    if not isinstance(values, dict) or sorted(values) != sorted(MISMATCH_KEYS):
+    values = read_table(path, "mismatch")
+    if sorted(values) != sorted(MISMATCH_KEYS):
         raise ValueError(f"{path}: needs a 'mismatch' table with exactly {', '.join(MISMATCH_KEYS)}")
     checked = {}
     for name, count in (("coarse_bit_sigma", COARSE_BITS), ("fine_bit_sigma", FINE_BITS)):
