@@ -144,23 +144,23 @@ The model and the logic have their own targets:
 
 ## Run times
 
-One ngspice thread a run. Times are wall-clock seconds of one run (the median), taken from the file times in each run's folder of the CI run on a clean clone on 19 Dec 2026 on 8 cores. That `signoff run signoff/fcf.toml` took 6.9 minutes, of which the three planted faults took 39 s, `signoff run signoff/fcf_core.toml` under a minute, and the whole of .ci/run 7.2 minutes (47 CPU minutes).
+One ngspice thread a run. Times are wall-clock seconds of one run (the median), taken from the file times in each run's folder of the CI run on a clean clone on 19 Dec 2026 on 8 cores. That `signoff run signoff/fcf.toml` took 7.7 minutes, of which the three planted faults took 37 s, `signoff run signoff/fcf_core.toml` under a minute, and the whole of .ci/run 8.0 minutes (53 CPU minutes).
 
 | Bench | Runs | Seconds a run | What it runs |
 |---|---|---|---|
-| frame | 5 | 40 | fcf_channel with fcf_ctrl in d_cosim: trim at 65 uA, frames of 0 and 0.8 pC, settle and reset held 400 ns |
-| trim | 45 | 29 | Trim at 20, 65 and 110 uA at five corners, and 30 mismatch runs |
-| powerup | 5 | 75 | Supply ramp, 8 us in reset, trim at 65 uA, residual through VDUMP |
-| model | 5 | 63 | Block runs for the fit (sink, OTA gain, loop, trim window, comparator, noise, core frames), then the INL bench's frames |
-| trim_temp | 5 | 29 | Trim at 27 C, then the residual at -20 and 85 C |
-| step | 5 | 13 | Full-scale frame at fixed codes, settle and reset held 400 ns |
-| inl | 5 | 32 | Nine frames from 0 to 0.8 pC |
-| residual | 5 | 13 | Frames with +3, 0 and -3 uA of residual |
-| loop | 5 | 4 | Tian probe at the inn/sum join, integrating and reset configurations |
-| noise | 5 | 5 | .noise of the integrating configuration, frame weighting in Python |
-| flow | 1 | 74 | fcf_ctrl through the OpenROAD flow, slow and fast corners |
-| logic, logic_reset | 1 each | 3, under 1 | fcf_ctrl in Icarus |
-| cosim_smoke, sink_step, sink_dac | 5 each | 10, 1, under 1 | Frame order and code load on the analog side, sink current after a code change, sink steps |
+| frame | 5 | 52 | fcf_channel with fcf_ctrl in d_cosim: trim at 65 uA, frames of 0 and 0.8 pC, settle and reset held 400 ns |
+| trim | 45 | 32 | Trim at 20, 65 and 110 uA at five corners, and 30 mismatch runs |
+| powerup | 5 | 74 | Supply ramp, 8 us in reset, trim at 65 uA, residual through VDUMP |
+| model | 5 | 73 | Block runs for the fit (sink, OTA gain, loop, trim window, comparator, noise, core frames), then the INL bench's frames |
+| trim_temp | 5 | 27 | Trim at 27 C, then the residual at -20 and 85 C |
+| step | 5 | 16 | Full-scale frame at fixed codes, settle and reset held 400 ns |
+| inl | 5 | 33 | Nine frames from 0 to 0.8 pC |
+| residual | 5 | 12 | Frames with +3, 0 and -3 uA of residual |
+| loop | 5 | 5 | Tian probe at the inn/sum join, integrating and reset configurations |
+| noise | 5 | 6 | .noise of the integrating configuration, frame weighting in Python |
+| flow | 1 | 83 | fcf_ctrl through the OpenROAD flow, slow and fast corners |
+| logic, logic_reset | 1 each | 4, under 1 | fcf_ctrl in Icarus |
+| cosim_smoke, sink_step, sink_dac | 5 each | 12, 2, under 1 | Frame order and code load on the analog side, sink current after a code change, sink steps |
 
 ## Files
 
