@@ -144,7 +144,7 @@ The model and the logic have their own targets:
 
 ## Run times
 
-One ngspice thread a run. Times are wall-clock seconds of one run (the median), taken from the file times in each run's folder of the CI run on a clean clone on 19 Dec 2026 on 8 cores. That `signoff run signoff/fcf.toml` took 7.7 minutes, of which the three planted faults took 37 s, `signoff run signoff/fcf_core.toml` under a minute, and the whole of .ci/run 8.0 minutes (53 CPU minutes). A second run on the final commit, which changed only this table, gave the same figures but took 16.8 minutes (86 CPU minutes), because every ngspice run was slower on the machine at that time.
+One ngspice thread a run. Times are wall-clock seconds of one run (the median), taken from the file times in each run's folder of the CI run on a clean clone on 19 Dec 2026 on 8 cores. That `signoff run signoff/fcf.toml` took 7.7 minutes, of which the three planted faults took 37 s, `signoff run signoff/fcf_core.toml` under a minute, and the whole of .ci/run 8.0 minutes (53 CPU minutes). A second run on the final commit, which changed only this table, gave the same figures but took 16.8 minutes (86 CPU minutes), because each simulation took more CPU time on the machine then.
 
 | Bench | Runs | Seconds a run | What it runs |
 |---|---|---|---|
