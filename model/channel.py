@@ -7,6 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
+from scripts.noise import weighted_variance
+
 # Frame timing of fcf_ctrl at 100 MHz
 WINDOW = 50e-9
 WINDOW_SPACING = 80e-9
@@ -226,13 +228,8 @@ def noise_density(frequency, parameters):
     return np.exp(logarithm)
 
 
-def frame_weight(frequency):
-    """Power gain from the integrator output to a frame, (v4 - v3) - (v2 - v1) over its four window edges."""
-    return 16 * np.sin(np.pi * frequency * WINDOW) ** 2 * np.sin(np.pi * frequency * WINDOW_SPACING) ** 2
-
-
 def frame_noise(parameters, points=200001):
     """Frame noise rms (V): the weighted density integrated over the table's span, with kT/C of the reset added."""
     frequency = np.linspace(parameters.noise_frequencies[0], parameters.noise_frequencies[-1], points)
-    variance = np.trapezoid(noise_density(frequency, parameters) * frame_weight(frequency), frequency)
+    variance = weighted_variance(frequency, noise_density(frequency, parameters), WINDOW, WINDOW_SPACING)
     return math.sqrt(variance + parameters.reset_noise ** 2)
