@@ -1,20 +1,16 @@
 """Self-checking bench of fcf_ctrl"""
 
-import sys
+from scripts.ngspice import run_main
 
-from .harness import HarnessError, channel_inputs, output_folder
+from .harness import channel_inputs, output_folder
 from .simulation import simulate
 
 TESTS = ("frame_timing", "trim_search", "code_load", "reset_in_phase")
 
 
 def main():
-    try:
-        channel_inputs()
-        records = simulate("logic.testbench", TESTS, output_folder("logic"))
-    except (HarnessError, ValueError, OSError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    channel_inputs()
+    records = simulate("logic.testbench", TESTS, output_folder("logic"))
 
     # Print the counts
     for name, record in records.items():
@@ -24,4 +20,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    run_main(main)

@@ -9,6 +9,7 @@ import numpy as np
 from model.channel import (COARSE_BITS, COARSE_WINDOW, FINE_BITS, FINE_WINDOW, SAMPLE_DELAY, WINDOW, WINDOW_SPACING,
                            comparator_decision, draw_channel, load_mismatch, load_parameters, residual_current,
                            trim_window_output)
+from scripts.ngspice import SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
 PARAMETERS = ROOT / "model/parameters/tt.json"
@@ -37,7 +38,7 @@ WINDOW_TOLERANCE = 1e-12
 ROUNDING = 1e-9
 
 
-class HarnessError(RuntimeError):
+class HarnessError(SimulationError):
     pass
 
 

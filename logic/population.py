@@ -2,12 +2,12 @@
 
 import json
 import os
-import sys
 from pathlib import Path
 
 import cocotb
 
 from model.channel import residual_current
+from scripts.ngspice import run_main
 
 from .driver import Driver, log
 from .harness import (ROOT, HarnessError, channel_inputs, output_folder, population_draws, population_summary,
@@ -64,17 +64,13 @@ def plot(residuals, path):
 
 def main():
     from .simulation import simulate
-    try:
-        channel_inputs()
-        folder = output_folder("logic_population")
-        records = simulate("logic.population", ("trim_population",), folder)
-        if records["trim_population"]["failures"]:
-            raise HarnessError(f"{records['trim_population']['failures']} trims did not end on time")
-        residuals = json.loads((folder / "records/residuals.json").read_text())["residuals"]
-        summary = population_summary(residuals, LIMIT)
-    except (HarnessError, ValueError, OSError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    channel_inputs()
+    folder = output_folder("logic_population")
+    records = simulate("logic.population", ("trim_population",), folder)
+    if records["trim_population"]["failures"]:
+        raise HarnessError(f"{records['trim_population']['failures']} trims did not end on time")
+    residuals = json.loads((folder / "records/residuals.json").read_text())["residuals"]
+    summary = population_summary(residuals, LIMIT)
 
     # Print the figures and draw the histogram
     print(f"draws = {len(residuals)}")
@@ -87,4 +83,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    run_main(main)

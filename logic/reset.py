@@ -3,7 +3,8 @@
 import re
 import shutil
 import subprocess
-import sys
+
+from scripts.ngspice import run_main
 
 from .harness import ROOT, HarnessError, output_folder
 
@@ -38,34 +39,30 @@ def parse_report(text):
 
 
 def main():
-    try:
-        for tool in ("iverilog", "vvp"):
-            if shutil.which(tool) is None:
-                raise HarnessError(f"{tool} not found")
-        folder = output_folder("logic_reset")
-        program = folder / "reset_test.vvp"
-        commands = folder / "timescale.f"
-        commands.write_text("+timescale+1ns/1ps\n")
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise HarnessError(f"{tool} not found")
+    folder = output_folder("logic_reset")
+    program = folder / "reset_test.vvp"
+    commands = folder / "timescale.f"
+    commands.write_text("+timescale+1ns/1ps\n")
 
-        # Compile
-        print(f"logic_reset: compiling {', '.join(str(path.relative_to(ROOT)) for path in SOURCES)}", flush=True)
-        built = subprocess.run(["iverilog", "-g2012", "-Wall", "-f", str(commands), "-o", str(program),
-                                *map(str, SOURCES)],
-                               capture_output=True, text=True)
-        (folder / "build.log").write_text(built.stdout + built.stderr)
-        if built.returncode != 0:
-            raise HarnessError(f"compiling failed:\n{built.stdout}{built.stderr}")
+    # Compile
+    print(f"logic_reset: compiling {', '.join(str(path.relative_to(ROOT)) for path in SOURCES)}", flush=True)
+    built = subprocess.run(["iverilog", "-g2012", "-Wall", "-f", str(commands), "-o", str(program),
+                            *map(str, SOURCES)],
+                           capture_output=True, text=True)
+    (folder / "build.log").write_text(built.stdout + built.stderr)
+    if built.returncode != 0:
+        raise HarnessError(f"compiling failed:\n{built.stdout}{built.stderr}")
 
-        # Run
-        print("logic_reset: running", flush=True)
-        run = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True, cwd=folder)
-        (folder / "run.log").write_text(run.stdout + run.stderr)
-        if run.returncode != 0:
-            raise HarnessError(f"vvp exited with {run.returncode}:\n{run.stdout}{run.stderr}")
-        unknown, checks = parse_report(run.stdout)
-    except (HarnessError, OSError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    # Run
+    print("logic_reset: running", flush=True)
+    run = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True, cwd=folder)
+    (folder / "run.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise HarnessError(f"vvp exited with {run.returncode}:\n{run.stdout}{run.stderr}")
+    unknown, checks = parse_report(run.stdout)
 
     for name, where in unknown.items():
         print(f"logic_reset: {name} unknown, first at {where}")
@@ -74,4 +71,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    run_main(main)
