@@ -23,7 +23,7 @@ Each entry is a failure met while the design and its benches were built, with it
 | On the extracted core the 2.7 um compensation capacitor over-compensated, with the odd part at -0.9 to -2.2 mV over the corners | The extraction's capacitances on the top plate differ from the schematic's estimated wire loads | 2.45 um square, about 14 fF, in the schematic and the layout. Odd part -0.04 to -1.6 mV, residual at most 1.96 mV on the extracted core |
 | The reset phase settled in 34.3 ns of 40 at ss_cold, after a 78 mV overshoot | The 5 um reset pfet, 3.2 kohm with Cf, left a 3.6 ns tail | 10 um pfet in two fingers and a 4 um nfet, 15.8 ns at ss_cold on the schematic |
 | Two flip gates in series measured 2.8 kohm at ss, 1.71 V, -20 C with 12 um pfets, over the 2.6 kohm budget | Near 1.15 V only the pfet conducts, and its body sits at vdd. The plan's 11 kohm um held at tt, not at ss_cold | 16 um pfets in two fingers, the shared drain on the Cf side. 2.1 kohm at ss_cold (``flip_switch`` bench) |
-| The reset gate drawn with a 0.8 um nfet and a 2 um pfet (a planted fault) failed extraction, with rstn and rstp shorted | The layout script's gate straps of the reset gate assume the drawn 4 um nfet, and overlap on a narrower one | The planted settle fault narrows only the pfet. The script draws the reset gate correctly only near its own sizes |
+| The reset gate drawn with a 0.8 um nfet and a 2 um pfet (a planted fault) failed extraction, with rstn and rstp shorted | The layout script's gate straps of the reset gate assume the drawn 4 um nfet, and overlap on a narrower one | The planted settle fault narrows only the pfet, and that core extracts. Other reset gate sizes were not tried |
 
 ## Sink and cascode
 
