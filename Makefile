@@ -51,11 +51,21 @@ comparator-offset: setup
 mismatch: setup
 	signoff sim $(CONFIG) offsets --corner tt --samples 20
 
-# Filter core layout, drawn in Magic from the kit's device generators
+# Drawn leaves, each by its own Magic script from the kit's device generators
+# Each leaf is drawn in a folder of its own, because the generated device cells share names.
+LAYOUT_LEAVES := $(basename $(notdir $(wildcard layout/fcf_*.tcl)))
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout:
 	rm -rf build/layout
-	mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/fcf_core.tcl < /dev/null > magic.log 2>&1
+	for leaf in $(LAYOUT_LEAVES); do $(MAKE) --no-print-directory layout-$$leaf || exit 1; done
+
+# One leaf alone, leaving the others in place
+layout-%: layout/%.tcl layout/draw.tcl
+	rm -rf build/layout/$* build/layout/$*.gds
+	mkdir -p build/layout/$*
+	cd build/layout/$* && $(MAGIC) ../../../layout/$*.tcl < /dev/null > magic.log 2>&1
+	test -f build/layout/$*/$*.gds || { tail -20 build/layout/$*/magic.log; exit 1; }
+	cp build/layout/$*/$*.gds build/layout/
 
 # Picture of the core layout for the documents
 layout-plot: layout
