@@ -8,7 +8,8 @@ vsupply vdd 0 {vdd}
 
 * clock, reset and trim request, then a second reset that loads stored codes
 vclk clk 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
-vrst_n rst_n 0 pwl(0 0 22n 0 22.1n {vdd} 2500n {vdd} 2500.1n 0 2602n 0 2602.1n {vdd})
+* Each release leads the edge on which the logic leaves reset by the synchroniser's two cycles.
+vrst_n rst_n 0 pwl(0 0 2n 0 2.1n {vdd} 2500n {vdd} 2500.1n 0 2582n 0 2582.1n {vdd})
 vtrim trim 0 pwl(0 {vdd} 2450n {vdd} 2450.1n 0)
 vload load 0 pwl(0 0 2450n 0 2450.1n {vdd})
 
@@ -99,7 +100,7 @@ cload_sample sample 0 20f
 .meas tran unflip_after_rst_ns param='unflip_delay*1e9'
 .meas tran frame_ns param='frame_period*1e9'
 
-* filter bypass released on the first clock edge after reset
+* filter bypass released on the edge after rst_n has passed the synchroniser
 .meas tran fast_release trig v(rst_n) val={vdd/2} rise=1 targ v(fast_l) val={vdd/2} fall=1
 .meas tran fast_after_release_ns param='fast_release*1e9'
 

@@ -5,7 +5,7 @@ The plan was reviewed before any design work, by reviewers who had only the requ
 They worked concrete cases through it and reported the faults below, each with the case that fails.
 A second reading of the plan added the last two rows. Each fix is in the design, and each row names the
 bench or run that now covers it. Rows 17 to 21 came from the review of the model, the logic bench and the
-planted faults.
+planted faults, and rows 22 and 23 from the review of the drawn core.
 
 .. list-table::
    :header-rows: 1
@@ -174,8 +174,31 @@ planted faults.
      - ``rst_n`` clears every register asynchronously and its release is not synchronised, so a
        release close to a clock edge can leave the registers in different phases
      - Medium
-     - No synchroniser in the macro, so that the frame benches keep their timing. The datasheet
-       asks for a release in step with ``clk``, and the flow times recovery and removal against
-       the clock
-     - ``flow`` bench. Its SDC times the release against ``clk``, so recovery and removal are
-       timed with the other paths
+     - A two-flop reset synchroniser in fcf_ctrl. ``rst_n`` clears it at once, and its release
+       reaches the other registers on the second rising edge of ``clk``. The benches that run the
+       logic release ``rst_n`` two cycles earlier, so the frames keep their timing
+     - ``logic_reset`` releases ``rst_n`` 50 ps and 10 ps before and after a rising edge, on the
+       edge, and 2.5 ns either side of it, and fails on an unknown output or on a release that
+       reaches the logic in under two edges. The ``flow`` bench takes ``rst_n`` as a false path
+       and times the synchronised release for recovery and removal
+   * - 22
+     - The extracted channel swung 0.746 V for 0.8 pC at tt (``inl`` bench, 1.1544 V at 0 pC and
+       0.4081 V at 0.8 pC), 6.7% short of 0.800 V. The feedback capacitance is the MIM plus the
+       compensation MIM plus the extracted coupling from ``out`` and the top plate to ``sum``,
+       1.071 pF at tt in the model's fit
+     - High
+     - Cf is drawn as a 21.37 um square and the compensation MIM as a 2.35 um square, in the
+       schematic and the layout script together, so that the extracted channel swings 0.800 V at tt
+     - Own row ``gain_tt`` on the ``step`` bench's ``swing_v``, 0.792 to 0.808 V at tt. Every
+       other row still holds at ff, where the output now reaches 0.25 V
+   * - 23
+     - fcf_ota's input pair was one 10 um finger a side in its schematic and two 5 um fingers a
+       side in the layout (A B B A). LVS merges parallel devices and passed, but the schematic
+       simulated another device and drew one mismatch value where two devices are drawn. The
+       folding mirror and the fold sources were split in the same way
+     - Medium
+     - The schematic has one instance for each drawn finger of the input pair and the folding
+       mirror, one for each run of the fold sources' A A B B B B A A array, and the four dummies.
+       Every other drawn leaf's schematic follows its drawing in the same way
+     - LVS of fcf_core in ``signoff run signoff/fcf_core.toml`` now matches 55 devices (38
+       before), and each leaf's LVS in its own configuration

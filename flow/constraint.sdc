@@ -28,10 +28,9 @@ set_input_delay -clock clk -min 0.1 [get_ports {trim load coarse_in[*] fine_in[*
 set_input_delay -clock clk -max 2.0 [get_ports dec]
 set_input_delay -clock clk -min 1.0 [get_ports dec]
 
-# rst_n is timed as if the camera released it from clk, so that recovery and
-# removal are checked. The logic has no reset synchroniser of its own.
-set_input_delay -clock clk -max 2.0 [get_ports rst_n]
-set_input_delay -clock clk -min 0.1 [get_ports rst_n]
+# rst_n comes from the camera off this clock and only clears the reset synchroniser.
+# The synchronised release into every other flop is timed for recovery and removal.
+set_false_path -from [get_ports rst_n]
 
 # Outputs into the analog switch drivers
 # The drivers sample nothing. The 2 ns leaves room for their own delay and

@@ -11,8 +11,8 @@ set switch(steer_n)  {0.65 0.15 1}
 set switch(steer_p)  {2 0.15 1}
 
 # Feedback and compensation capacitor sides (um)
-set cf_side 22.2
-set compensation_side 2.45
+set cf_side 21.37
+set compensation_side 2.35
 
 # OTA sizes: total width, length, fingers (um), as in the OTA schematic
 set ota(reference)      {6 1 2}

@@ -7,7 +7,7 @@ from cocotb.clock import Clock
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import First, FallingEdge, ReadOnly, RisingEdge, Timer
 
-from .harness import CLOCK_NS, Channel, comparator_delay_ps, trim_cycles
+from .harness import CLOCK_NS, RESET_SYNC_CYCLES, RESET_VALUES, Channel, comparator_delay_ps, trim_cycles
 
 log = logging.getLogger("cocotb.logic")
 
@@ -25,6 +25,7 @@ class Driver:
         self.parameters = parameters
         self.channel = Channel(parameters)
         self.delay = comparator_delay_ps(parameters)
+        self.release_reasons = []
 
     async def start(self):
         dut = self.dut
@@ -74,7 +75,8 @@ class Driver:
             await FallingEdge(self.dut.clk)
 
     async def release(self, trim=0, load=0, coarse_in=0, fine_in=0):
-        """Inputs set and rst_n released at a falling edge; the next rising edge is cycle 0."""
+        """Inputs set and rst_n released at a falling edge, then the synchroniser's edges; the next rising edge is
+        cycle 0. Returns the outputs that left their reset values while the release passed the synchroniser."""
         dut = self.dut
         await FallingEdge(dut.clk)
         dut.trim.value = trim
@@ -82,6 +84,12 @@ class Driver:
         dut.coarse_in.value = coarse_in
         dut.fine_in.value = fine_in
         dut.rst_n.value = 1
+        reasons = []
+        for number in range(RESET_SYNC_CYCLES):
+            seen = await self.cycle()
+            reasons += [f"{name} = {seen[name]} in synchroniser cycle {number}" for name in seen
+                        if seen[name] != RESET_VALUES[name]]
+        return reasons
 
     async def cycle(self):
         """Outputs in the middle of the next cycle."""
@@ -92,7 +100,7 @@ class Driver:
         """One trim from reset: the cycle in which done rose (None if it never did) and the outputs of every cycle."""
         await self.hold_reset()
         self.channel.configure(sensor, offset, bits)
-        await self.release(trim=1, **inputs)
+        self.release_reasons = await self.release(trim=1, **inputs)
         rows = []
         for number in range(trim_cycles() + spare):
             rows.append(await self.cycle())

@@ -17,6 +17,7 @@ MISMATCH = ROOT / "model/parameters/mismatch.json"
 
 # Frame and trim timing, ns
 CLOCK_NS = 10
+RESET_SYNC_CYCLES = 2
 RESET_NS = 40
 FLIP_DELAY_NS = 10
 SETTLE_NS = 50

@@ -11,14 +11,16 @@ from .harness import ROOT, HarnessError, output_folder
 SOURCES = (ROOT / "logic/reset_test.sv", ROOT / "rtl/fcf_ctrl.sv")
 
 UNKNOWN = re.compile(r"unknown (\w+(?:\[\d+\])?) at (\d+) ns in (.+)")
+EARLY = re.compile(r"early release at (\d+) ns in (.+)")
 CHECKED = re.compile(r"checked (\d+)")
 FINISH = re.compile(r"\S+:\d+: \$finish called at \d+ \(\w+\)")
 DONE = "reset test done"
 
 
 def parse_report(text):
-    """Output bits that were unknown, and the number of checks, from the testbench's printout."""
-    unknown, checks, done = {}, None, False
+    """Output bits that were unknown, the releases that passed the synchroniser early, and the number of checks,
+    from the testbench's printout."""
+    unknown, early, checks, done = {}, [], None, False
     for line in text.splitlines():
         line = line.strip()
         if not line or FINISH.fullmatch(line):
@@ -27,6 +29,8 @@ def parse_report(text):
             raise HarnessError(f"line after the end of the test: {line!r}")
         if match := UNKNOWN.fullmatch(line):
             unknown.setdefault(match[1], f"{match[2]} ns, {match[3]}")
+        elif match := EARLY.fullmatch(line):
+            early.append(f"{match[1]} ns, {match[2]}")
         elif match := CHECKED.fullmatch(line):
             checks = int(match[1])
         elif line == DONE:
@@ -35,7 +39,7 @@ def parse_report(text):
             raise HarnessError(f"unparsed line: {line!r}")
     if not done or not checks:
         raise HarnessError("the reset test did not finish")
-    return unknown, checks
+    return unknown, early, checks
 
 
 def main():
@@ -62,7 +66,9 @@ def main():
     (folder / "run.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
         raise HarnessError(f"vvp exited with {run.returncode}:\n{run.stdout}{run.stderr}")
-    unknown, checks = parse_report(run.stdout)
+    unknown, early, checks = parse_report(run.stdout)
+    if early:
+        raise HarnessError("reset released to the logic before two clock edges: " + "; ".join(early))
 
     for name, where in unknown.items():
         print(f"logic_reset: {name} unknown, first at {where}")

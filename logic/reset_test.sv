@@ -30,6 +30,9 @@ module reset_test;
         endcase
     endfunction
 
+    // Release offsets against the rising edge, ns
+    real release_offsets [] = '{-0.05, -0.01, 0.0, 0.01, 0.05, 2.5, -2.5};
+
     int   checks = 0;
     int   cycle = 0;
     logic reported [OUTPUT_BITS];
@@ -64,15 +67,34 @@ module reset_test;
         end
     endtask
 
-    // Defined inputs at a falling edge, then rst_n released
-    task automatic release_with(input logic trim_value, input logic load_value);
+    // Defined inputs at a falling edge, then rst_n released offset ns from the next rising edge
+    task automatic release_with(input logic trim_value, input logic load_value, input real offset = -5.0);
         @(negedge clk);
         trim      = trim_value;
         load      = load_value;
         dec       = 1'b0;
         coarse_in = 4'b0110;
         fine_in   = 4'b1001;
+        #(5.0 + offset);
         rst_n     = 1'b1;
+    endtask
+
+    // Release near a rising edge, which the synchroniser holds off for two edges
+    task automatic release_near_edge(input real offset);
+        string phase;
+        int    high_edges;
+        phase = $sformatf("release %0d ps from an edge", $rtoi(offset * 1000.0));
+        release_with(1'b0, 1'b0, offset);
+        high_edges = 0;
+        repeat (4) begin
+            @(negedge clk);
+            check(phase);
+            if (bias_fast === 1'b1) high_edges++;
+        end
+        if (high_edges < 2)
+            $display("early release at %0d ns in %s", $time, phase);
+        check_cycles(30, phase);
+        reset_mid_cycle({phase, ", reset again"});
     endtask
 
     // Decisions keep changing while the trim runs
@@ -115,6 +137,11 @@ module reset_test;
         reset_mid_cycle("reset after the load");
         release_with(1'b0, 1'b0);
         check_cycles(50, "frames");
+        reset_mid_cycle("reset after the frames");
+
+        // Releases off the clock grid
+        foreach (release_offsets[index])
+            release_near_edge(release_offsets[index]);
 
         $display("checked %0d", checks);
         $display("reset test done");

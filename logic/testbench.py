@@ -58,16 +58,19 @@ def frame_reasons(rows, coarse, fine, done, flipped):
 
 def trim_result(driver, sensor, done_cycle, rows):
     final = rows[-1]
-    return trim_failures(sensor, final["coarse"], final["fine"], done_cycle, driver.channel.windows,
-                         driver.channel.violations, driver.parameters, driver.channel.bits)
+    return driver.release_reasons + trim_failures(sensor, final["coarse"], final["fine"], done_cycle,
+                                                  driver.channel.windows, driver.channel.violations,
+                                                  driver.parameters, driver.channel.bits)
 
 
-async def check_frames(tally, driver, label, rows, coarse, fine, done):
+async def check_frames(tally, driver, label, rows, coarse, fine, done, release=()):
     """Frames that start at rows[0], the first one right after a reset or a trim."""
     length = len(frame_table())
     rows = rows + await driver.cycles(FRAMES * length - len(rows))
     for frame in range(FRAMES):
         reasons = frame_reasons(rows[frame * length:(frame + 1) * length], coarse, fine, done, flipped=frame > 0)
+        if frame == 0:
+            reasons = list(release) + reasons
         tally.count(f"{label} frame {frame}", reasons)
 
 
@@ -80,13 +83,13 @@ async def frame_timing(dut):
 
     # Frames with codes 0
     await driver.hold_reset()
-    await driver.release()
-    await check_frames(tally, driver, "idle", [], 0, 0, 0)
+    release = await driver.release()
+    await check_frames(tally, driver, "idle", [], 0, 0, 0, release)
 
     # Frames after a code load
     await driver.hold_reset()
-    await driver.release(load=1, coarse_in=9, fine_in=6)
-    await check_frames(tally, driver, "load", [], 9, 6, 1)
+    release = await driver.release(load=1, coarse_in=9, fine_in=6)
+    await check_frames(tally, driver, "load", [], 9, 6, 1, release)
 
     # Frames after a trim, with the trimmed codes
     done_cycle, rows = await driver.run_trim(65e-6)
@@ -129,13 +132,13 @@ async def code_load(dut):
     # Codes loaded on the first edge and held while the inputs change
     for coarse, fine in LOAD_CODES:
         await driver.hold_reset()
-        await driver.release(load=1, coarse_in=coarse, fine_in=fine)
+        release = await driver.release(load=1, coarse_in=coarse, fine_in=fine)
         rows = [await driver.cycle()]
         driver.dut.coarse_in.value = 15 - coarse
         driver.dut.fine_in.value = 15 - fine
         rows += await driver.cycles(2 * length - 1)
-        reasons = [f"cycle {number}: done {row['done']}, codes {row['coarse']}/{row['fine']}"
-                   for number, row in enumerate(rows)
+        reasons = release + [f"cycle {number}: done {row['done']}, codes {row['coarse']}/{row['fine']}"
+                             for number, row in enumerate(rows)
                    if (row["done"], row["coarse"], row["fine"]) != (1, coarse, fine)]
         tally.count(f"load {coarse:04b}/{fine:04b}", reasons)
 
@@ -187,7 +190,7 @@ async def reset_in_phase(dut):
         # Run up to the cycle
         await driver.hold_reset()
         driver.channel.configure(50e-6)
-        await driver.release(trim=int(mode == "trim"), load=int(mode == "load"), coarse_in=12, fine_in=3)
+        reasons += await driver.release(trim=int(mode == "trim"), load=int(mode == "load"), coarse_in=12, fine_in=3)
         for _ in range(cycle + 1):
             await driver.cycle()
 

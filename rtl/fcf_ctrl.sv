@@ -53,9 +53,25 @@ module fcf_ctrl (
     assign coarse_decided = dec ? coarse : coarse & ~step_bit;
     assign fine_decided   = dec ? fine : fine & ~step_bit;
 
-    // Bias line filter bypassed while the logic is held in reset
+    // Reset synchroniser
+    // rst_n comes from the camera's own control, off this clock. It is asserted
+    // at once and released to the rest of the logic two edges later, so that no
+    // flop sees its reset removed near an edge.
+    logic [1:0] reset_sync;
+    logic       reset_n;
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
+            reset_sync <= 2'b00;
+        else
+            reset_sync <= {reset_sync[0], 1'b1};
+    end
+
+    assign reset_n = reset_sync[1];
+
+    // Bias line filter bypassed while the logic is held in reset
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n)
             bias_fast <= 1'b1;
         else
             bias_fast <= 1'b0;
@@ -63,8 +79,8 @@ module fcf_ctrl (
 
     // Set each output on the edge that enters its cycle. Every output is
     // then a flop, so the analog switches never see a glitch.
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             phase     <= START;
             remaining <= '0;
             trimming  <= 1'b0;

@@ -43,18 +43,18 @@ A Python model of the channel (model/channel.py) gives the settled output, the t
 | Port | Direction | Function |
 |---|---|---|
 | clk | input | 100 MHz clock |
-| rst_n | input | Asynchronous reset, active low. Release it in step with `clk` (setup and hold as a data input) |
-| trim | input | Sampled on the first clock edge after reset. High runs the trim search |
+| rst_n | input | Reset, active low. It is asserted at once and released to the logic through a two-flop synchroniser, so you can release it at any time against `clk` |
+| trim | input | Sampled on the first clock edge after the release has passed the synchroniser. High runs the trim search |
 | dec | input | Comparator decision, read on the clock edge after `strobe` |
-| load | input | Sampled on the first clock edge after reset, with `trim` low. High loads `coarse_in` and `fine_in` |
+| load | input | Sampled with `trim`, and with `trim` low. High loads `coarse_in` and `fine_in` |
 | coarse_in[3:0], fine_in[3:0] | input | Stored codes, held while `load` is sampled |
 | rst, swin, flip, strobe | output | Filter phases and comparator strobe, to fcf_channel |
 | coarse[3:0], fine[3:0] | output | Sink codes, to fcf_channel (c3..c0, f3..f0) |
 | done | output | High once the trim has finished or the codes are loaded |
 | sample | output | One-cycle pulse, the ADC's sample edge |
-| bias_fast | output | High while `rst_n` is low, to fcf_channel |
+| bias_fast | output | High while the logic is held in reset, to fcf_channel |
 
-Every output comes from a register. After reset the outputs are `rst` 1, `bias_fast` 1 and every other output 0.
+Every output comes from a register. After reset the outputs are `rst` 1, `bias_fast` 1 and every other output 0. The logic leaves reset on the third rising edge of `clk` after `rst_n` rises, or on the second if `rst_n` rises just before an edge. On that edge `bias_fast` falls, `trim` and `load` are sampled, and the first reset phase starts.
 
 ## Frame timing
 
@@ -77,7 +77,7 @@ The sink's cascode line is filtered by 1.07 Mohm and 10 pF, so it must be charge
 1. Hold `rst_n` low.
 2. Ramp vdd, and bring up `ibias`, `vref`, `vdump` and `vcasc` with it.
 3. Keep `rst_n` low for at least 8 us after vdd, `ibias` and the references are within range.
-4. Release `rst_n`. `bias_fast` falls on the next clock edge, and the trim or the frames start.
+4. Release `rst_n`. After the synchroniser's two edges `bias_fast` falls, and the trim or the frames start. In `cosim_smoke` at tt, `bias_fast` falls 23.4 ns after `rst_n` rises.
 
 A reset of the logic later on needs no wait, because the line stays charged. The `powerup` bench runs this sequence at every corner with a 1 us ramp. In the CI run of 19 Dec 2026 (extracted core, other blocks on their schematics) the line is within 0.11 mV of its final value at the release (`line_error_mv`), and the trim that follows meets the residual limit (see the README).
 
@@ -87,14 +87,14 @@ The sink must match the sensor's bias current of each pixel to within 1 uA. You 
 
 1. Bias the sensor and hold it dark.
 2. Hold `trim` high and release `rst_n`, at least 8 us after power-up.
-3. Wait for `done`, 104 cycles (1.04 us) after the first clock edge with `rst_n` high.
+3. Wait for `done`, 104 cycles (1.04 us) after the logic leaves reset. In `cosim_smoke` at tt, `done` rises 1.064 us after `rst_n`.
 4. Read `coarse` and `fine` from fcf_ctrl and store them for the pixel. Frames run with these codes from then on.
 
 In the camera you load the stored codes after power-up instead of trimming again:
 
 1. Power up as above, with `rst_n` low for at least 8 us.
 2. Set `coarse_in` and `fine_in` to the pixel's stored codes, hold `load` high and `trim` low.
-3. Release `rst_n`. On the first clock edge after the release the codes are loaded, `done` rises and frames start. In `cosim_smoke`, `done` rises 3.5 ns after `rst_n`.
+3. Release `rst_n`. On the edge on which the logic leaves reset the codes are loaded, `done` rises and frames start. In `cosim_smoke` at tt, `done` rises 23.5 ns after `rst_n`.
 
 If `trim` and `load` are both high, the trim runs. With both low, frames run with codes 0.
 
