@@ -2,7 +2,8 @@
 
 PYTHON ?= python3
 CONFIG := signoff/fcf.toml
-CONFIGS := signoff/fcf.toml signoff/fcf_core.toml
+# Every configuration in signoff/, the drawn leaves first and the whole channel last
+CONFIGS := $(filter-out $(CONFIG) %.limits.toml,$(sort $(wildcard signoff/*.toml))) $(CONFIG)
 
 .PHONY: all setup frame unit test signoff blocks ota-gain comparator-offset mismatch layout layout-plot clean
 .PHONY: model-parameters model-mismatch model-records datasheet-plots datasheet-margins
@@ -30,8 +31,10 @@ unit: setup all
 # Everything CI runs
 test: unit signoff
 
+# Every configuration runs, and the target fails at the end if any did not pass
 signoff: setup all layout
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	failed=""; for config in $(CONFIGS); do signoff run $$config || failed="$$failed $$config"; done; \
+	if test -n "$$failed"; then echo "signoff: failed:$$failed"; exit 1; fi
 
 # Block benches at typical
 BLOCK_BENCHES := ota_gain ota_loop ota_step ota_bias flip_switch sink_dac sink_step sink_noise cascode comparator cosim_smoke
@@ -67,9 +70,9 @@ layout-%: layout/%.tcl layout/draw.tcl
 	test -f build/layout/$*/$*.gds || { tail -20 build/layout/$*/magic.log; exit 1; }
 	cp build/layout/$*/$*.gds build/layout/
 
-# Picture of the core layout for the documents
+# Picture of the drawn leaves at one scale, for the documents
 layout-plot: layout
-	$(PYTHON_EXE) scripts/plot_layout.py build/layout/fcf_core.gds doc/fcf_core_layout.png --width 1200
+	$(PYTHON) scripts/plot_layout.py doc/leaves_layout.png $(foreach leaf,$(LAYOUT_LEAVES),build/layout/$(leaf).gds) --scale 3
 
 # Short benches at the crossed corners, one run at a time, outside CI
 # Every run goes ahead after a failure, so that one pass lists them all, and the target fails at the end.
@@ -78,7 +81,7 @@ CROSSED_CORNERS := ss_cold_1v89 ff_hot_1v71 ss_hot_rc_low ss_cold_rc_low ff_hot_
 CROSSED_BENCHES := $(BLOCK_BENCHES) step loop
 .PHONY: crossed
 crossed: setup all
-	test -f build/layout/fcf_core.gds || $(MAKE) layout
+	for leaf in $(LAYOUT_LEAVES); do test -f build/layout/$$leaf.gds || $(MAKE) layout-$$leaf || exit 1; done
 	mkdir -p build/crossed
 	rm -f build/crossed/failed.txt
 	for corner in $(CROSSED_CORNERS); do \

@@ -2,27 +2,36 @@
 .subckt fcf_bias ibias ib_ota ib_sink vdd vss
 
 * nfet mirror from the bench current
-Xreference ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ large and strongly inverted, so the copies match within about 0.4%
-Xota_copy ib_ota ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one unit, 10 uA out of the OTA
-Xpfet_feed mirror_gate ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one unit, 10 uA into the pfet mirror
+* Drawn in 4 um units as dummy O P R K R P O dummy, one instance a unit, centred on the cascode feed
+Xreference_left ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ large and strongly inverted, so the copies match within about 0.4%
+Xreference_right ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ second half of the reference
+Xota_copy_left ib_ota ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two halves, 10 uA out of the OTA
+Xota_copy_right ib_ota ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches Xota_copy_left
+Xpfet_feed_left mirror_gate ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two halves, 10 uA into the pfet mirror
+Xpfet_feed_right mirror_gate ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches Xpfet_feed_left
 Xcascode_feed cascode_gate ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half unit, 5 uA is enough for a bias node
+Xdummy_left vss vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ dummy
+Xdummy_right vss vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ dummy
 
 * cascode gate bias
 Xcascode_bias cascode_gate cascode_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sized for about 0.12 V across the mirror pair
 
 * low-voltage cascode pfet mirror
 * The cascodes hold both mirror devices at the same drain voltage, so ib_sink stays a copy up to vdd - 0.26 V.
-Xmirror_in reference_drain mirror_gate vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=3 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 $ large area at about 0.1 V overdrive, for matching within the headroom
-Xmirror_out output_drain mirror_gate vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=3 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 $ matches Xmirror_in
-Xcascode_in mirror_gate cascode_gate reference_drain vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.7 $ wide for a low saturation voltage
-Xcascode_out ib_sink cascode_gate output_drain vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.7 $ matches Xcascode_in
+* The mirror is one array of 10 um fingers in runs of pairs A B B A A B B A A B, one instance a run.
+Xmirror_in_1 reference_drain mirror_gate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=3 nf=2 ad=2.9 as=4.35 pd=20.58 ps=30.87 $ large area at about 0.1 V overdrive, for matching within the headroom
+Xmirror_out_1 output_drain mirror_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=3 nf=4 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ 100 um in all, as Xmirror_in
+Xmirror_in_2 reference_drain mirror_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=3 nf=4 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ run of Xmirror_in_1
+Xmirror_out_2 output_drain mirror_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=3 nf=4 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ run of Xmirror_out_1
+Xmirror_in_3 reference_drain mirror_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=3 nf=4 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ run of Xmirror_in_1
+Xmirror_out_3 output_drain mirror_gate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=3 nf=2 ad=2.9 as=4.35 pd=20.58 ps=30.87 $ run of Xmirror_out_1
+Xmirror_dummy_left vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=3 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ dummy
+Xmirror_dummy_right vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=3 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ dummy
 
-* estimated wire loads
-Cw_ibias ibias vss 10f
-Cw_ib_ota ib_ota vss 10f
-Cw_ib_sink ib_sink vss 10f
-Cw_mirror_gate mirror_gate vss 5f
-Cw_cascode_gate cascode_gate vss 5f
-Cw_reference_drain reference_drain vss 3f
-Cw_output_drain output_drain vss 3f
+* Cascodes in 5 um fingers as A B B A, Xcascode_in in two halves round Xcascode_out
+Xcascode_in_left mirror_gate cascode_gate reference_drain vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ wide for a low saturation voltage, 80 um in all
+Xcascode_out ib_sink cascode_gate output_drain vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 $ matches the two halves of Xcascode_in
+Xcascode_in_right mirror_gate cascode_gate reference_drain vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ matches Xcascode_in_left
+Xcascode_dummy_left vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ dummy
+Xcascode_dummy_right vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ dummy
 .ends

@@ -11,30 +11,18 @@ Xswin_phases swin phd phd_b phs phs_b vdd vss flip_nonoverlap
 * reset drivers
 Xrst_inv rst rstp vdd vss flip_inv_drive
 Xrst_buf rstp rstn vdd vss flip_inv_drive
-
-* estimated wire loads, the lines into the drawn core
-Cw_phu phu vss 8f
-Cw_phu_b phu_b vss 8f
-Cw_phf phf vss 8f
-Cw_phf_b phf_b vss 8f
-Cw_rstn rstn vss 5f
-Cw_rstp rstp vss 5f
-Cw_phs phs vss 4f
-Cw_phs_b phs_b vss 4f
-Cw_phd phd vss 4f
-Cw_phd_b phd_b vss 4f
 .ends fcf_flip_drive
 
 * Non-overlapping phases from one control input
-* ph0 is active while in is low, ph1 while in is high. Each NOR waits for the other
-* phase's delayed copy, which leaves a gap of about three gate delays.
+* ph0 is active while in is low, ph1 while in is high. Each NOR waits for the other phase's
+* gate line itself, through two small inverters, so a heavier line lengthens the gap.
 .subckt flip_nonoverlap in ph0 ph0_b ph1 ph1_b vdd vss
 Xinv_in in in_b vdd vss flip_inv
 Xnor0 in late1 raw0 vdd vss flip_nor2
 Xnor1 in_b late0 raw1 vdd vss flip_nor2
-Xdly0a raw0 mid0 vdd vss flip_inv
+Xdly0a ph0 mid0 vdd vss flip_inv
 Xdly0b mid0 late0 vdd vss flip_inv
-Xdly1a raw1 mid1 vdd vss flip_inv
+Xdly1a ph1 mid1 vdd vss flip_inv
 Xdly1b mid1 late1 vdd vss flip_inv
 Xdrv0b raw0 ph0_b vdd vss flip_inv_drive
 Xdrv0 ph0_b ph0 vdd vss flip_inv_drive

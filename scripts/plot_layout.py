@@ -1,33 +1,70 @@
-"""Layout picture of the filter core."""
+"""Layout picture of the drawn leaves at one scale."""
 
 import argparse
 import os
+import tempfile
+from pathlib import Path
 
 import klayout.lay as lay
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.image as mpimg  # noqa: E402
+import matplotlib.pyplot as plt  # noqa: E402
 
 LAYERS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+
+# Margins and label band, pixels
+GAP = 30
+LABEL = 40
+
+
+def render(gds, pixels_per_um, folder):
+    """One leaf as a PNG at the given scale; returns its path and its size in um."""
+    view = lay.LayoutView()
+    view.load_layout(str(gds), True)
+    view.load_layer_props(LAYERS)
+    view.max_hier()
+    view.zoom_fit()
+    box = view.active_cellview().cell.dbbox()
+    width = max(1, round(box.width() * pixels_per_um))
+    height = max(1, round(box.height() * pixels_per_um))
+    view.zoom_box(box)
+    path = Path(folder) / (Path(gds).stem + ".png")
+    view.save_image(str(path), width, height)
+    return path, box.width(), box.height()
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("gds")
     parser.add_argument("png")
-    parser.add_argument("--width", type=int, default=1000)
+    parser.add_argument("gds", nargs="+")
+    parser.add_argument("--scale", type=float, default=4.0, help="pixels per um")
     args = parser.parse_args()
 
-    # Load the layout with the kit's layer colours
-    print(f"plot_layout: reading {args.gds}")
-    view = lay.LayoutView()
-    view.load_layout(args.gds, True)
-    view.load_layer_props(LAYERS)
-    view.max_hier()
-    view.zoom_fit()
+    # Render each leaf at the same scale
+    with tempfile.TemporaryDirectory() as folder:
+        leaves = []
+        for gds in args.gds:
+            if not Path(gds).is_file():
+                raise SystemExit(f"plot_layout: no layout {gds}")
+            print(f"plot_layout: reading {gds}")
+            path, width_um, height_um = render(gds, args.scale, folder)
+            leaves.append((Path(gds).stem, mpimg.imread(path), width_um, height_um))
 
-    # Keep the aspect of the cell
-    box = view.active_cellview().cell.dbbox()
-    height = max(1, round(args.width * box.height() / box.width()))
-    view.save_image(args.png, args.width, height)
-    print(f"plot_layout: wrote {args.png} ({args.width} x {height})")
+        # Place them side by side, bottoms aligned, each named below
+        width = GAP + sum(image.shape[1] + GAP for _, image, _, _ in leaves)
+        height = GAP + LABEL + max(image.shape[0] for _, image, _, _ in leaves)
+        figure = plt.figure(figsize=(width / 100, height / 100), dpi=100, facecolor="white")
+        x = GAP
+        for name, image, width_um, height_um in leaves:
+            figure.figimage(image, xo=x, yo=LABEL)
+            figure.text((x + image.shape[1] / 2) / width, LABEL / 2 / height,
+                        f"{name}\n{width_um:.0f} x {height_um:.0f} um", ha="center", va="center", fontsize=9)
+            x += image.shape[1] + GAP
+        figure.savefig(args.png, dpi=100, facecolor="white")
+        plt.close(figure)
+    print(f"plot_layout: wrote {args.png} ({width} x {height}, {args.scale:g} pixels per um)")
 
 
 if __name__ == "__main__":
