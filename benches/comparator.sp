@@ -46,6 +46,7 @@ cdec dec 0 10f
 .meas tran delay_minus trig v(clk) val={vdd/2} td=45n rise=1 targ v(dec) val={vdd/2} td=45n fall=1
 .meas tran delay_plus_1mv_ns param='delay_plus*1e9'
 .meas tran delay_minus_1mv_ns param='delay_minus*1e9'
+.meas tran decision_delay_ns param='max(delay_plus, delay_minus)*1e9'
 
 * decisions at the ends of the trim's range
 .meas tran dec_at_low_inn find v(dec) at=78n

@@ -5,14 +5,34 @@
 * The StrongARM gates take about 10 fC at each strobe. Met directly, that
 * charge would move inn (0.5 pF) far more than inp (vref on 10 pF) and shift
 * the threshold by about 15 mV, so the latch sits behind a resistor-loaded pair.
-Xamp_p amp_n inp amp_tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 um2 gives 4 mV sigma for the pair
-Xamp_n amp_p inn amp_tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to Xamp_p
-Xload_p amp_p vdd vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kohm, 0.5 V drop at 5 uA
-Xload_n amp_n vdd vss sky130_fd_pr__res_high_po w=0.35 l=100 $ matched to Xload_p
-Xtail_res amp_tail vss vss sky130_fd_pr__res_high_po w=0.35 l=40 $ 10 uA for a 0.5 V drop in each load
+* Drawn as A B B A in two mirrored two-finger devices with a tied-off dummy at each end.
+* Each drain is an outer stripe of its own, so amp_p and amp_n carry the same junction;
+* with both outer drains of one four-finger device on amp_n the offset was 3 mV. The
+* fingers stay 2 um wide, because the kit's mismatch grows for narrow ones.
+Xamp_p_left amp_n inp amp_tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.29 pd=4.58 ps=2.29 $ 2 um2 a side gives 4 mV sigma for the pair
+Xamp_n_left amp_p inn amp_tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.29 pd=4.58 ps=2.29 $ shares its source with Xamp_p_left
+Xamp_n_right amp_p inn amp_tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.29 pd=4.58 ps=2.29 $ mirror of Xamp_n_left
+Xamp_p_right amp_n inp amp_tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.29 pd=4.58 ps=2.29 $ mirror of Xamp_p_left
+Xamp_dummy_left vss vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dummy
+Xamp_dummy_right vss vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dummy
+* Each load is four 25 um segments in series, in one array A B B A B A A B between two
+* dummies, which is common-centroid and lays each load out as the mirror of the other
+Xload_p_1 vdd load_p_1 vss sky130_fd_pr__res_high_po w=0.35 l=25 $ 100 kohm in all, 0.5 V drop at 5 uA
+Xload_p_2 load_p_1 load_p_2 vss sky130_fd_pr__res_high_po w=0.35 l=25 $ segment of Xload_p_1
+Xload_p_3 load_p_2 load_p_3 vss sky130_fd_pr__res_high_po w=0.35 l=25 $ segment of Xload_p_1
+Xload_p_4 load_p_3 amp_p vss sky130_fd_pr__res_high_po w=0.35 l=25 $ segment of Xload_p_1
+Xload_n_1 vdd load_n_1 vss sky130_fd_pr__res_high_po w=0.35 l=25 $ matches Xload_p_1
+Xload_n_2 load_n_1 load_n_2 vss sky130_fd_pr__res_high_po w=0.35 l=25 $ segment of Xload_n_1
+Xload_n_3 load_n_2 load_n_3 vss sky130_fd_pr__res_high_po w=0.35 l=25 $ segment of Xload_n_1
+Xload_n_4 load_n_3 amp_n vss sky130_fd_pr__res_high_po w=0.35 l=25 $ segment of Xload_n_1
+Xload_dummy_left vss vss vss sky130_fd_pr__res_high_po w=0.35 l=25 $ dummy
+Xload_dummy_right vss vss vss sky130_fd_pr__res_high_po w=0.35 l=25 $ dummy
+Xtail_res_1 amp_tail tail_res vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 40 um in all, 10 uA for a 0.5 V drop in each load
+Xtail_res_2 tail_res vss vss sky130_fd_pr__res_high_po w=0.35 l=20 $ second half of Xtail_res_1
 
 * StrongARM input pair and tail
-Xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ keeps the pair's overdrive low, for latch offset gain
+Xtail_p tail clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half of 2 um, which keeps the pair's overdrive low, for latch offset gain
+Xtail_n tail clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror of Xtail_p about the axis
 Xin_p drain_p amp_p tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.6 um2, its offset divided by the preamplifier gain
 Xin_n drain_n amp_n tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to Xin_p
 
@@ -56,25 +76,4 @@ Xbuf_n1 dec_b q vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.19 as=0.
 Xbuf_p1 dec_b q vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 nf=1 ad=0.38 as=0.38 pd=3.18 ps=3.18 $ twice n for mobility
 Xbuf_n2 dec dec_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the logic input and its wire
 Xbuf_p2 dec dec_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice n for mobility
-
-* estimated wire loads
-Cw_inp inp vss 3f
-Cw_inn inn vss 3f
-Cw_amp_p amp_p vss 3f
-Cw_amp_n amp_n vss 3f
-Cw_amp_tail amp_tail vss 2f
-Cw_clk clk vss 4f
-Cw_tail tail vss 1f
-Cw_drain_p drain_p vss 1f
-Cw_drain_n drain_n vss 1f
-Cw_out_p out_p vss 2f
-Cw_out_n out_n vss 2f
-Cw_sense_p sense_p vss 1f
-Cw_sense_n sense_n vss 1f
-Cw_set_b set_b vss 1f
-Cw_reset_b reset_b vss 1f
-Cw_q q vss 1f
-Cw_q_b q_b vss 1f
-Cw_dec_b dec_b vss 1f
-Cw_dec dec vss 5f
 .ends fcf_comparator

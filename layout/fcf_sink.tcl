@@ -35,20 +35,12 @@ source [file join [file dirname [info script]] draw.tcl]
 load fcf_sink
 box values 0 0 0 0
 
-# Give a generated device its own cell definition
-# The generator names a definition by a short hash of its parameters, and a second device whose hash
-# collides is drawn into the first one's definition, so every device is renamed once it is placed.
-proc own_definition {name} {
-    cellname rename [instance list celldef $name] sink_$name
-}
-
 # Place a transistor whose contacts start (edge bottom) or end (edge top) at y
 proc mos_edge {name model size x y edge contacts} {
     lassign $size w l nf
     set half [expr {($w / double($nf) - 0.12) / 2.0}]
     set yc [expr {$edge eq "top" ? $y - $half : $y + $half}]
     set right [mos $name $model $size $x $yc $contacts]
-    own_definition $name
     return $right
 }
 
@@ -78,7 +70,6 @@ proc segment {name device l x y} {
     lassign [lindex $heads 1] - t1 - t2
     set oy [on_grid [expr {$y - ($b1 + $b2) / 2.0}]]
     place_origin $name $shapes $x $oy
-    own_definition $name
     set res($name,x) $x
     set res($name,bottom) [expr {$oy + ($b1 + $b2) / 2.0}]
     set res($name,top) [expr {$oy + ($t1 + $t2) / 2.0}]

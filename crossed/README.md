@@ -17,13 +17,13 @@ The five locked corners move the process, the supply, the temperature and the pa
 
 VREF is 1.15 V at every corner. The kit's mixed corners sf and fs are run at the low supply, where headroom is least.
 
-The configuration does not include the locked limits, because their five corners would then join these ten. It repeats the two locked rows that its benches feed (settle and phase_margin) and the three own rows of signoff/fcf.toml that they feed (sink_code_step, sample_edge and reset_after_sample), with the same limits, so that a crossed corner is judged like a locked one. When a limit changes in either file, it must be changed here too. As in signoff/fcf.toml, fcf_core is simulated from its layout, extracted by Magic with capacitance only, and every other block from its schematic with estimated wire loads.
+The configuration does not include the locked limits, because their five corners would then join these ten. It repeats the two locked rows that its benches feed (settle and phase_margin) and the three own rows of signoff/fcf.toml that they feed (sink_code_step, sample_edge and reset_after_sample), with the same limits, so that a crossed corner is judged like a locked one. When a limit changes in either file, it must be changed here too. As in signoff/fcf.toml, every drawn leaf is simulated from its layout, extracted by Magic with capacitance only.
 
 ## Running
 
     make crossed
 
-The target builds the logic library, draws the core if build/layout/fcf_core.gds is missing, and runs 13 benches at each corner: the 11 block benches of `make blocks` and the channel's step and loop. The runs go one at a time with one ngspice thread, and a whole pass takes about 10 minutes. Each run prints its figures into build/crossed/BENCH_CORNER.log and keeps its deck and ngspice log in build/crossed/BENCH_CORNER/. A run that misses a row or does not complete is listed in build/crossed/failed.txt, the pass goes on, and the target fails at the end. The block budgets below gate nothing, so you must read them from the logs.
+The target builds the logic library, draws each leaf whose layout is missing from build/layout, and runs 13 benches at each corner: the 11 block benches of `make blocks` and the channel's step and loop. The runs go one at a time with one ngspice thread, and a whole pass takes about 10 minutes. Each run prints its figures into build/crossed/BENCH_CORNER.log and keeps its deck and ngspice log in build/crossed/BENCH_CORNER/. A run that misses a row or does not complete is listed in build/crossed/failed.txt, the pass goes on, and the target fails at the end. The block budgets below gate nothing, so you must read them from the logs.
 
 To repeat one run:
 
@@ -31,7 +31,7 @@ To repeat one run:
 
 ## Results
 
-Every figure below comes from one pass of `make crossed` on 19 Dec 2026, on the cells and benches as committed at a2ff2c8. The core is its extraction, and every other block is its schematic. The fcf_ota benches use fcf_ota's schematic without wire loads, as `make blocks` does. Every run completed and every row was met, so the target passed. One block budget (the flip pair) was missed at two crossings only, and two more (the cascode's time constant and the capacitance on isig) were missed as they are at the locked corners.
+Every figure below comes from one pass of `make crossed` on 19 Dec 2026, on the cells and benches as committed at a2ff2c8, when only the core was drawn. The core is its extraction, and every other block is its schematic. The pass has not been repeated with every leaf drawn. The fcf_ota benches use fcf_ota's schematic without wire loads, as `make blocks` does. Every run completed and every row was met, so the target passed. One block budget (the flip pair) was missed at two crossings only, and two more (the cascode's time constant and the capacitance on isig) were missed as they are at the locked corners.
 
 For comparison, the locked corners were run with `signoff sim signoff/fcf.toml BENCH --corner NAME --samples 0` for step, loop, ota_loop, ota_step, flip_switch and cascode at all five, and sink_dac at ff_hot and ss_hot.
 
