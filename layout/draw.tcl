@@ -251,3 +251,22 @@ proc pad_loop {name side} {
     seg metal1 $x $y0 $x $y1 0.23
     return $x
 }
+
+# Label ports centred on points, numbered in order, from a list of name, layer, x and y
+proc pins_at {ports} {
+    set index 0
+    foreach {name layer x y} $ports {
+        incr index
+        set h [expr {$layer eq "metal1" ? 0.115 : 0.2}]
+        pin $name $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}] $index
+    }
+}
+
+# Save the top cell, write its GDS and leave Magic
+proc finish {cell} {
+    select top cell
+    save $cell
+    writeall force
+    gds write $cell.gds
+    quit -noprompt
+}

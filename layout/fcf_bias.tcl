@@ -192,8 +192,4 @@ pin vdd metal1 [expr {$x_rail - 0.2}] [expr {$pr_y2 - 0.115}] [expr {$x_rail + 0
 pin vss metal1 [expr {$x_rail - 0.2}] [expr {$nr_y1 - 0.115}] [expr {$x_rail + 0.2}] [expr {$nr_y1 + 0.115}] 5
 
 # ---------------------------------------------------------------- output
-select top cell
-save fcf_bias
-writeall force
-gds write fcf_bias.gds
-quit -noprompt
+finish fcf_bias

@@ -66,8 +66,4 @@ pin isig metal2 [expr {$x_right - 1.0}] [expr {$y_isig_low - 0.185}] $x_right [e
 pin vcasc metal2 [expr {$x_gate - $h}] [expr {$y_top - 2 * $h}] [expr {$x_gate + $h}] $y_top 3
 
 # Output
-select top cell
-save fcf_cascode
-writeall force
-gds write fcf_cascode.gds
-quit -noprompt
+finish fcf_cascode

@@ -398,22 +398,13 @@ trunk -$t_input 0 $y_inp
 trunk $t_input 0 $y_inn
 
 # ---------------------------------------------------------------- ports
-set index 0
-foreach {name layer x y} [list \
+pins_at [list \
     inp metal3 -$t_input 0.2 \
     inn metal3 $t_input 0.2 \
     clk metal3 [expr {$x_right + 0.4}] $y_clk \
     dec metal3 [expr {$x_left - 0.4}] $y_clk \
     vdd metal1 6.0 $y_vdd \
-    vss metal1 8.0 $y_vss] {
-    incr index
-    set h [expr {$layer eq "metal1" ? 0.115 : 0.2}]
-    pin $name $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}] $index
-}
+    vss metal1 8.0 $y_vss]
 
 # ---------------------------------------------------------------- output
-select top cell
-save fcf_comparator
-writeall force
-gds write fcf_comparator.gds
-quit -noprompt
+finish fcf_comparator

@@ -662,8 +662,7 @@ seg metal4 $x_lift $y_miller [expr {$miller_top_left + 0.5}] $y_miller 0.4
 seg metal3 [expr {$miller_right - 0.5}] 30.0 $t_core_out 30.0 0.4
 
 # ---------------------------------------------------------------- ports
-set index 0
-foreach {name layer x y} [list \
+pins_at [list \
     isig metal3 $t_isig 0.2 \
     vdump metal3 $t_vdump 0.2 \
     vref metal3 $t_vref 0.2 \
@@ -682,15 +681,7 @@ foreach {name layer x y} [list \
     phd metal3 $t_phase(phd) [expr {$top_edge - 0.2}] \
     phd_b metal3 $t_phase(phd_b) [expr {$top_edge - 0.2}] \
     vdd metal1 30.0 $vdd_y \
-    vss metal1 30.0 $vss_y] {
-    incr index
-    set h [expr {$layer eq "metal1" ? 0.115 : 0.2}]
-    pin $name $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}] $index
-}
+    vss metal1 30.0 $vss_y]
 
 # ---------------------------------------------------------------- output
-select top cell
-save fcf_core
-writeall force
-gds write fcf_core.gds
-quit -noprompt
+finish fcf_core

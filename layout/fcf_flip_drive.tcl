@@ -209,8 +209,4 @@ pin vdd metal1 [expr {$x1 + 1.0}] [expr {$y_vdd - 0.115}] [expr {$x1 + 1.4}] [ex
 pin vss metal1 [expr {$x1 + 1.0}] [expr {$y_vss - 0.115}] [expr {$x1 + 1.4}] [expr {$y_vss + 0.115}] [incr index]
 
 # ---------------------------------------------------------------- output
-select top cell
-save fcf_flip_drive
-writeall force
-gds write fcf_flip_drive.gds
-quit -noprompt
+finish fcf_flip_drive

@@ -84,6 +84,20 @@ proc pad_via {name k dir} {
     return [list $x $y_via]
 }
 
+# Wire an inverter: source stripes to the rails, output stripes joined, gates joined
+# Returns the x of its input (source stripe) and of its output stripe.
+proc inverter {n p} {
+    global dev y_vss y_vdd y_stub
+    set x_s0 [sx $n 0]
+    set x_s1 [sx $n 1]
+    seg metal1 $x_s0 $dev($n,hi) $x_s0 $y_vss 0.23
+    seg metal1 $x_s0 $dev($p,lo) $x_s0 $y_vdd 0.23
+    cut 1 $x_s1 [sy $n 0.5]
+    cut 1 $x_s1 [sy $p 0.5]
+    gate_join $n $p $y_stub
+    return [list $x_s0 $x_s1]
+}
+
 # Join the facing gate pads of an inverter in the gap, with a via over the source stripe's line
 # One solid block of metal1 from pad to pad avoids notches between the pads and the via landing.
 proc gate_join {n p y_via} {
@@ -408,17 +422,7 @@ foreach name {c3 c2 c1 c0 f3 f2 f1 f0} {
     mos_edge ${name}_restore_n nfet_01v8 $invert_n $xr $y_n_lo bottom {topc 0 botc 1}
     mos_edge ${name}_restore_p pfet_01v8 $invert_p [expr {$xr - 0.18}] $y_p_hi top {topc 1 botc 0}
     foreach stage {invert restore} {
-        set n ${name}_${stage}_n
-        set p ${name}_${stage}_p
-        set x_s0 [sx $n 0]
-        set x_s1 [sx $n 1]
-        seg metal1 $x_s0 $dev($n,hi) $x_s0 $y_vss 0.23
-        seg metal1 $x_s0 $dev($p,lo) $x_s0 $y_vdd 0.23
-        cut 1 $x_s1 [sy $n 0.5]
-        cut 1 $x_s1 [sy $p 0.5]
-        gate_join $n $p $y_stub
-        set out($stage) $x_s1
-        set in($stage) $x_s0
+        lassign [inverter ${name}_${stage}_n ${name}_${stage}_p] in($stage) out($stage)
     }
 
     # Feed the bit and the restore stage
@@ -489,15 +493,7 @@ seg metal2 $x_gate_trunk $y_tg_gate [sx bypass_p 1] $y_tg_gate
 cut 2 $x_gate_trunk $y_tg_gate
 seg metal3 $x_gate_trunk $y_tg_gate $x_gate_trunk [track_y 13] 0.4
 
-set n fast_invert_n
-set p fast_invert_p
-set x_s0 [sx $n 0]
-set x_s1 [sx $n 1]
-seg metal1 $x_s0 $dev($n,hi) $x_s0 $y_vss 0.23
-seg metal1 $x_s0 $dev($p,lo) $x_s0 $y_vdd 0.23
-cut 1 $x_s1 [sy $n 0.5]
-cut 1 $x_s1 [sy $p 0.5]
-gate_join $n $p $y_stub
+lassign [inverter fast_invert_n fast_invert_p] x_s0 x_s1
 
 # Route bias_fast and fast_inverted
 # fast_inverted runs under the pfet row to the gate of bypass_p.
@@ -509,7 +505,7 @@ cut 2 $x_pin(fast) $py
 seg metal2 $x_pin(fast) $py $px $py 0.26
 set y_bias_fast $py
 lassign [pad_via bypass_p 0 -1] px py
-seg metal2 $x_s1 [sy $n 0.5] $x_s1 $py 0.26
+seg metal2 $x_s1 [sy fast_invert_n 0.5] $x_s1 $py 0.26
 seg metal2 $x_s1 $py $px $py 0.26
 
 # ---------------------------------------------------------------- rails and trunks
@@ -550,8 +546,7 @@ foreach key [array names tracks] {
 }
 
 # ---------------------------------------------------------------- ports
-set index 0
-foreach {name layer x y} [list \
+pins_at [list \
     isig metal2 [tcl::mathfunc::max {*}$isig_xs] $y_isig \
     ib_sink metal3 $x_ib 0.2 \
     bias_fast metal3 $x_pin(fast) 0.2 \
@@ -565,15 +560,7 @@ foreach {name layer x y} [list \
     f3 metal3 $x_pin(f3) 0.2 \
     vdd metal1 [expr {$x_rail0 + 0.5}] $y_vdd \
     vss metal1 [expr {$x_rail0 + 0.5}] $y_vss \
-    vsss metal3 $x_vsss 0.2] {
-    incr index
-    set h [expr {$layer eq "metal1" ? 0.115 : 0.2}]
-    pin $name $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}] $index
-}
+    vsss metal3 $x_vsss 0.2]
 
 # ---------------------------------------------------------------- output
-select top cell
-save fcf_sink
-writeall force
-gds write fcf_sink.gds
-quit -noprompt
+finish fcf_sink

@@ -37,6 +37,23 @@ Each entry is a failure met while the design and its benches were built, with it
 | isig capacitance of the sink reached 67 fF at ff_hot | The steering switch runs in triode there | Kept L = 0.3, because L = 0.15 switches put the c0 cascode in triode at ss_cold |
 | A point read of the sink current moved by 0.02 to 0.09 uA with the time step | Trapezoidal ringing in the source current | The benches average over 50 ns |
 
+## Drawn leaves
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The extracted channel swung 0.746 V for 0.8 pC at tt, 6.7% short of 0.800 V | The feedback capacitance is the 22.2 um MIM plus the compensation MIM plus the extracted coupling from `out` and the top plate to `sum`, 1.071 pF at tt | Cf drawn as a 21.37 um square and the compensation MIM as 2.35 um. A first try at 21.3 um gave 0.805 V, inside 1% but off centre |
+| The sink's layout put c1's 4 um switch into the cell of c3's 16 um two-finger switch, and LVS found `isig` shorted | The kit's generator names a cell by a short hash of its parameters, and the two hashes collided, so the second device reused the first one's cell | Every generated device is renamed to a cell of its own as soon as it is made (layout/draw.tcl) |
+| The sink failed DRC at nwell.2a, poly.2, m1.2, LU.2 and difftap.3 on its first drawings | Well edge below the pfets' own wells, facing gate pads 0.2 um apart, vias on L = 0.3 gate pads next to the stripes, cascodes over 15 um from a substrate tap, a tap column against the rail's end | Well raised, rows 1.5 um apart, pad vias moved out by 0.25 um, tap columns between the slices, rails from the first column |
+| The sink's fine step error rose from 0.007 to 0.013 uA at tt and to 0.026 uA at ff_hot | Each 264 um fine unit is drawn as four 66 um segments, and the three extra contact heads (about 1.2 kohm on 123 kohm) lower the fine step by about 1.2% | Kept, under the 0.05 uA row. Two segments of 132 um would restore most of it with a sink about 60% larger |
+| The comparator's preamplifier pair drawn as one four-finger A B B A device read 3.2 mV of offset without mismatch, and 1 mV decisions came out wrong | One side got both outer drain stripes, so amp_n carried twice amp_p's drain junction | Two mirrored two-finger devices, each drain an outer stripe of its own |
+| The pair in eight 1 um fingers (A A B B B B A A) gave 5.26 mV of offset sigma over 60 seeds | The kit's threshold mismatch grows on narrow fingers, about 28% more on 1 um than on one 4 um device | 2 um fingers, 4.21 mV over 60 seeds on the extraction, against 4.32 mV for the schematic before drawing |
+| The comparator's out_n carried 8.13 fF against out_p's 7.75 fF, 1.19 fF of it to q | The latch output tracks ran beside clk and q | vdd shield tracks on both sides of the pair, 9.09 and 9.14 fF |
+| The first comparator layout gave 0.8 to 1.3 mV of offset across the corners without mismatch | The load array sat beside the pair, with both outputs at one end and the inp trunk crossing both amp lines | The load array mirrored under the pair, A B B A B A A B |
+| Kickback on the comparator's inn rose from 0.38 to 0.80 mV at tt | The 0.38 mV leaned on estimated 3 fF loads on amp_p and amp_n, and about 0.7 fF of wiring now couples the amp nodes to inn | Kept. Kickback has no row, and the offset bench, which includes it, did not move |
+| The flip drivers' non-overlap gap was 0.076 ns at tt and 0.065 ns at ff_cold on the schematic, against the 0.1 ns of the flip_gap row | Each NOR waited for a delayed copy of the other NOR's output, not for the gate line | Each NOR waits for the other phase's gate line through the two small inverters. 0.19 to 0.31 ns on the extraction |
+| The cascode's input time constant read 4.002 ns at ss_hot against the cascode_tau row's 4.0 ns | Full-length first metal on the `in` and `isig` stripes coupled them by 16 fF | First metal on the `in` stripes over their lower 30% and on `isig` over their upper 30%, 8 fF, 3.97 ns at ss_hot |
+| The bias cell's first LVS failed | The right-hand straps of two split mirror devices were single vias, not joined to the left halves | Each strap runs on to the left half's stripe |
+
 ## Comparator and logic
 
 | Failure | Cause | Fix |
