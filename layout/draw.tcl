@@ -100,6 +100,21 @@ proc mos {name model size x y {contacts {topc 1 botc 0}}} {
     return [expr {$ox + $bx2}]
 }
 
+# Move a placed device and its recorded geometry
+proc shift {name dx} {
+    global dev
+    select cell $name
+    if {$dx >= 0} { move e [um $dx] } else { move w [um [expr {-$dx}]] }
+    set xs {}
+    foreach x $dev($name,sd) { lappend xs [expr {$x + $dx}] }
+    set dev($name,sd) $xs
+    set pads {}
+    foreach p $dev($name,pads) { lappend pads [list [expr {[lindex $p 0] + $dx}] {*}[lrange $p 1 end]] }
+    set dev($name,pads) $pads
+    lassign $dev($name,box) a b c d
+    set dev($name,box) [list [expr {$a + $dx}] $b [expr {$c + $dx}] $d]
+}
+
 # Stripe position, height at a fraction of the stripe, finger pad
 proc sx {name k} { global dev; lindex $dev($name,sd) $k }
 proc sy {name frac} {

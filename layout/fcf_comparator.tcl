@@ -7,20 +7,9 @@ box values 0 0 0 0
 
 # Place a one-finger device centred on cx
 proc device {name model size cx y contacts} {
-    global dev
     mos $name $model $size 0 $y $contacts
     lassign [bbox $name] x1 - x2 -
-    set dx [on_grid [expr {$cx - ($x1 + $x2) / 2.0}]]
-    select cell $name
-    if {$dx >= 0} { move e [um $dx] } else { move w [um [expr {-$dx}]] }
-    set xs {}
-    foreach x $dev($name,sd) { lappend xs [expr {$x + $dx}] }
-    set dev($name,sd) $xs
-    set pads {}
-    foreach p $dev($name,pads) { lappend pads [list [expr {[lindex $p 0] + $dx}] {*}[lrange $p 1 end]] }
-    set dev($name,pads) $pads
-    lassign $dev($name,box) a b c d
-    set dev($name,box) [list [expr {$a + $dx}] $b [expr {$c + $dx}] $d]
+    shift $name [on_grid [expr {$cx - ($x1 + $x2) / 2.0}]]
 }
 
 # Outer stripe of a device on the side towards the axis (in) or away from it (out)

@@ -304,21 +304,7 @@ cut 2 $t_out $y_load_out
 cut 2 $t_core_out $y_load_out
 trunk $t_out $y_out $y_load_out
 
-# Move a placed device and its recorded geometry
-proc shift {name dx} {
-    global dev
-    select cell $name
-    move e [um $dx]
-    set xs {}
-    foreach x $dev($name,sd) { lappend xs [expr {$x + $dx}] }
-    set dev($name,sd) $xs
-    set pads {}
-    foreach p $dev($name,pads) { lappend pads [list [expr {[lindex $p 0] + $dx}] {*}[lrange $p 1 end]] }
-    set dev($name,pads) $pads
-    lassign $dev($name,box) a b c d
-    set dev($name,box) [list [expr {$a + $dx}] $b [expr {$c + $dx}] $d]
-}
-
+# Device width and edges
 proc width {name} { lassign [bbox $name] a b c d; expr {$c - $a} }
 proc left {name} { lindex [bbox $name] 0 }
 proc right {name} { lindex [bbox $name] 2 }
