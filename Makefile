@@ -123,9 +123,10 @@ model-mismatch: setup all
 model-records: setup
 	$(PYTHON) -m model.records --frames 10000
 
-# Datasheet curves at typical, schematic and extracted core side by side
+# Datasheet curves at typical, schematic and extracted leaves side by side
+# Cf is sized on the extraction, so the schematic run misses gain_tt and exits 1; its curves are drawn all the same.
 datasheet-plots: setup all layout
-	signoff sim $(CONFIG) inl step --corner tt --samples 0 --schematic --out build/datasheet_schematic
+	-signoff sim $(CONFIG) inl step --corner tt --samples 0 --schematic --out build/datasheet_schematic
 	signoff sim $(CONFIG) inl step --corner tt --samples 0 --out build/datasheet_extracted
 	$(PYTHON) -m scripts.plot_datasheet transfer build/datasheet_schematic/spec/inl/tt/run.log \
 		build/datasheet_extracted/spec/inl/tt/run.log doc/transfer_tt.png

@@ -1,4 +1,4 @@
-"""Datasheet curves: schematic and extracted core side by side"""
+"""Datasheet curves: schematic and extracted leaves side by side"""
 
 import sys
 from pathlib import Path
@@ -12,7 +12,7 @@ import numpy as np
 from .inl import POINTS, SPAN
 from .ngspice import SimulationError, read_columns, read_values, run_main
 
-VIEWS = ("schematic", "extracted core")
+VIEWS = ("schematic", "extracted leaves")
 CHARGE_STEP = 0.1
 EDGES = {"window 2 closes": (390.2e-9, 789e-9), "reset": (790.2e-9, 1189e-9)}
 SHOWN = 40e-9

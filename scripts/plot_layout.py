@@ -14,9 +14,10 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 LAYERS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 
-# Margins and label band, pixels
+# Margins, label band and narrowest slot, pixels
 GAP = 30
 LABEL = 40
+SLOT = 110
 
 
 def render(gds, pixels_per_um, folder):
@@ -53,15 +54,16 @@ def main():
             leaves.append((Path(gds).stem, mpimg.imread(path), width_um, height_um))
 
         # Place them side by side, bottoms aligned, each named below
-        width = GAP + sum(image.shape[1] + GAP for _, image, _, _ in leaves)
+        width = GAP + sum(max(image.shape[1], SLOT) + GAP for _, image, _, _ in leaves)
         height = GAP + LABEL + max(image.shape[0] for _, image, _, _ in leaves)
         figure = plt.figure(figsize=(width / 100, height / 100), dpi=100, facecolor="white")
         x = GAP
         for name, image, width_um, height_um in leaves:
-            figure.figimage(image, xo=x, yo=LABEL)
-            figure.text((x + image.shape[1] / 2) / width, LABEL / 2 / height,
+            slot = max(image.shape[1], SLOT)
+            figure.figimage(image, xo=x + (slot - image.shape[1]) // 2, yo=LABEL)
+            figure.text((x + slot / 2) / width, LABEL / 2 / height,
                         f"{name}\n{width_um:.0f} x {height_um:.0f} um", ha="center", va="center", fontsize=9)
-            x += image.shape[1] + GAP
+            x += slot + GAP
         figure.savefig(args.png, dpi=100, facecolor="white")
         plt.close(figure)
     print(f"plot_layout: wrote {args.png} ({width} x {height}, {args.scale:g} pixels per um)")

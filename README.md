@@ -105,7 +105,7 @@ The cascode's input time constant misses the plan's 2.5 ns because a single pfet
 
 ## Sign-off
 
-The project needs the machine's `signoff` command, which judges every row above against the locked limits in signoff/fcf.limits.toml. Only a last line of SIGNOFF PASS is signed off. While rows stand in signoff/pending, a run ends in SIGNOFF OPEN. signoff/fcf.toml lists the leaf cells and the benches of the channel, and signoff/fcf_core.toml the drawn core with its DRC, LVS, extraction and planted layout fault.
+The project needs the machine's `signoff` command, which judges every row above against the locked limits in signoff/fcf.limits.toml. Only a last line of SIGNOFF PASS is signed off. While rows stand in signoff/pending, a run ends in SIGNOFF OPEN. signoff/fcf.toml lists the leaf cells and the benches of the channel. Each drawn leaf has a configuration of its own (signoff/fcf_core.toml, fcf_sink.toml, fcf_comparator.toml, fcf_cascode.toml, fcf_bias.toml and fcf_flip_drive.toml) with its DRC, LVS, extraction and one row on that leaf alone.
 
 ## Use
 
@@ -113,11 +113,11 @@ Two commands do all the set-up on a fresh machine. The first runs the main job: 
 
     make frame
 
-The second builds the logic and the core's layout from source, runs the project's own tests and then `signoff run` over both configurations. .ci/run calls it.
+The second builds the logic and every leaf's layout from source, runs the project's own tests and then `signoff run` over every configuration in signoff/, the whole channel last. .ci/run calls it.
 
     make test
 
-`make blocks` runs the block benches at typical, `make ota-gain` runs the OTA's open-loop gain over the output range at ff_hot and ss_cold, `make comparator-offset` runs the comparator over 20 mismatch seeds, and `make mismatch` runs the channel's rest level and comparator offset over 20 mismatch seeds. `make layout` draws fcf_core into build/layout, and `make layout-plot` writes doc/fcf_core_layout.png from it. `signoff sim signoff/fcf.toml BENCH --corner tt --samples 0` runs one bench at one corner.
+`make blocks` runs the block benches at typical, `make ota-gain` runs the OTA's open-loop gain over the output range at ff_hot and ss_cold, `make comparator-offset` runs the comparator over 20 mismatch seeds, and `make mismatch` runs the channel's rest level and comparator offset over 20 mismatch seeds. `make layout` draws every leaf into build/layout, `make layout-LEAF` (for example `make layout-fcf_sink`) draws one, and `make layout-plot` writes doc/leaves_layout.png from them. `signoff sim signoff/fcf.toml BENCH --corner tt --samples 0` runs one bench at one corner.
 
 The model and the logic have their own targets:
 
@@ -129,7 +129,7 @@ The model and the logic have their own targets:
 | `make logic` | The logic bench and the reset test in Icarus |
 | `make trim-population` | 1,000 mismatch draws trimmed by fcf_ctrl in the logic bench's harness, and doc/trim_residual_histogram.png |
 | `make flow` | fcf_ctrl through the stock OpenROAD flow in build/flow |
-| `make datasheet-plots`, `make datasheet-margins` | The datasheet's curves at tt (schematic and extracted core), and the arrival and overload benches at every corner |
+| `make datasheet-plots`, `make datasheet-margins` | The datasheet's curves at tt (schematic and extracted leaves), and the arrival and overload benches at every corner |
 | `make crossed` | The block benches at ten crossed corners, outside CI (crossed/README.md) |
 
 | Item | Tool | Version seen |
@@ -168,7 +168,7 @@ One ngspice thread a run. Times are wall-clock seconds of one run (the median), 
 |---|---|
 | cells/ | Leaf cells, one hand-written SPICE subcircuit a file |
 | netlist/ | fcf_channel |
-| layout/ | The Magic script that draws fcf_core |
+| layout/ | One Magic script a drawn leaf, and the drawing procedures that they share |
 | rtl/ | fcf_ctrl, its d_cosim wrapper and build |
 | benches/ | ngspice decks and their shared bench conditions |
 | model/ | The channel model, its fit (the model bench), the mismatch sigmas, the long records, and the fitted parameters in model/parameters |
