@@ -1,6 +1,6 @@
 # alpen-flip
 
-alpen-flip is the readout front end of one pixel of an X-ray camera chip, a hard macro in SKY130 at 1.8 V. It takes the drain current of a DEPFET-type sensor through a common-gate cascode, sinks the sensor's bias current in two trimmed res_high_po DACs, and shapes what is left in a flip capacitor filter at a 4.5 MHz frame rate. The filter is a trapezoidal correlated double sampler with one folded-cascode OTA. It integrates the baseline on Cf = 1 pF for 50 ns, flips Cf during the flattop, and integrates baseline plus signal for another 50 ns, so that the baseline cancels. The output rests at VREF = 1.15 V and falls to 0.35 V for 0.8 pC. A StrongARM comparator and a binary search in SystemVerilog set the sink's codes. The datasheet (doc/datasheet.md) gives the ports, the frame timing and the trim procedure.
+alpen-flip is the readout front end of one pixel of an X-ray camera chip, a hard macro in SKY130 at 1.8 V. It takes the drain current of a DEPFET-type sensor through a common-gate cascode, sinks the sensor's bias current in two trimmed res_high_po DACs, and shapes what is left in a flip capacitor filter at a 4.5 MHz frame rate. The filter is a trapezoidal correlated double sampler with one folded-cascode OTA. It integrates the baseline on Cf = 1 pF for 50 ns, flips Cf during the flattop, and integrates baseline plus signal for another 50 ns, so that the baseline cancels. The output rests at VREF = 1.15 V and falls to 0.35 V for 0.8 pC. A StrongARM comparator and a binary search in SystemVerilog set the sink's codes. Every analog leaf is drawn in Magic from the kit's device generators and simulated from its extraction. The datasheet (doc/datasheet.md) gives the ports, the frame timing and the trim procedure.
 
 ```
  sensor          +---------+ isig  +----------------- fcf_core ------------------+
@@ -17,91 +17,99 @@ alpen-flip is the readout front end of one pixel of an X-ray camera chip, a hard
 
 ## Results
 
-Every figure below comes from `signoff run signoff/fcf.toml` in the CI run of 19 Dec 2026 on a clean clone, at the five corners tt, ss_hot, ss_cold, ff_hot and ff_cold, and at the typical corner with ten fixed mismatch seeds where the row says so. The filter core (fcf_core) is simulated from its layout, extracted by Magic with capacitance only. Every other block is simulated on its schematic, hand-written SPICE with junction areas and estimated wire loads. The figure given is the worst over the row's runs. The run ends in SIGNOFF PASS, and signoff/pending is empty.
+Every figure below comes from `signoff run signoff/fcf.toml` in the CI run of 20 Dec 2026 on a clean clone, at the five corners tt, ss_hot, ss_cold, ff_hot and ff_cold, and at the typical corner with ten fixed mismatch seeds where the row says so. Every analog leaf (fcf_core, fcf_sink, fcf_comparator, fcf_cascode, fcf_bias and fcf_flip_drive) is simulated from its layout, extracted by Magic with capacitance only. The kit buffers that drive the control pins belong to the benches and come from the kit's SPICE netlist. The figure given is the worst over the row's runs. The run ends in SIGNOFF PASS, and signoff/pending is empty.
 
 | Row | Figure | Limit | Worst at | Source | Bench |
 |---|---|---|---|---|---|
-| function_tt | 15.8 ns | at most 40 ns | tt | extracted core, other blocks schematic, with the logic | frame |
-| function | 18.4 ns | at most 40 ns | ss_hot | extracted core, other blocks schematic, with the logic | frame |
-| inl | 0.078% | at most 0.5% | ss_cold | extracted core, other blocks schematic | inl |
-| residual | 1.96 mV | at most 6 mV | ff_hot | extracted core, other blocks schematic | residual |
-| settle | 17.9 ns | at most 40 ns | ss_hot | extracted core, other blocks schematic | step |
-| phase_margin | 81.2 deg | at least 55 deg | ff_hot | extracted core, other blocks schematic | loop |
-| noise | 1.05 mV rms | at most 1.5 mV rms | ff_hot, 85 C | extracted core, other blocks schematic, an estimate from .noise | noise |
-| power | 1.02 mW | at most 3 mW | tt | extracted core, other blocks schematic | frame |
-| trim | 0.52 uA | at most 1.0 uA | ff_cold, 110 uA | extracted core, other blocks schematic, with the logic | trim |
-| trim_mismatch | 0.58 uA | at most 1.0 uA | tt, 20 uA, seed 4 | extracted core, other blocks schematic, 30 runs | trim |
-| trim_temperature (stretch) | 0.91 uA | at most 3 uA | ss_hot | extracted core, other blocks schematic | trim_temp |
-| model | 0.22 mV | at most 4 mV | ss_hot | model against extracted core, other blocks schematic | model |
+| function_tt | 16.9 ns | at most 40 ns | tt | extracted leaves, with the logic | frame |
+| function | 19.8 ns | at most 40 ns | ss_cold | extracted leaves, with the logic | frame |
+| inl | 0.106% | at most 0.5% | ss_cold | extracted leaves | inl |
+| residual | 1.87 mV | at most 6 mV | ff_hot | extracted leaves | residual |
+| settle | 19.3 ns | at most 40 ns | ss_cold | extracted leaves | step |
+| phase_margin | 81.3 deg | at least 55 deg | ff_hot | extracted leaves | loop |
+| noise | 1.08 mV rms | at most 1.5 mV rms | ff_hot, 85 C | extracted leaves, an estimate from .noise | noise |
+| power | 1.02 mW | at most 3 mW | tt | extracted leaves | frame |
+| trim | 0.55 uA | at most 1.0 uA | ff_cold, 110 uA | extracted leaves, with the logic | trim |
+| trim_mismatch | 0.64 uA | at most 1.0 uA | tt, 20 uA, seed 9 | extracted leaves, 30 runs | trim |
+| trim_temperature (stretch) | 0.98 uA | at most 3 uA | ss_hot | extracted leaves | trim_temp |
+| model | 0.24 mV | at most 4 mV | ss_hot | model against extracted leaves | model |
 | logic_bench | 0 failures of 243 cases | 0 | | RTL in Icarus around the model | logic |
 | logic_reset | 0 unknown outputs | 0 | | RTL in Icarus | logic_reset |
 | flow_violations | 0 | 0 | | routed fcf_ctrl, sky130hd | flow |
-| flow_setup | 5.37 ns | at least 0 | slow corner | routed fcf_ctrl, 5% derate | flow |
-| flow_hold | 0.107 ns | at least 0 | fast corner | routed fcf_ctrl, 5% derate | flow |
-| powerup (own) | 0.36 uA | at most 1.0 uA | tt | extracted core, other blocks schematic, with the logic | powerup |
-| sink_code_step (own) | 0.0033 uA | at most 0.1 uA | ss_hot | schematic | sink_step |
-| sink_fine_step (own) | 0.023 uA | at most 0.05 uA | ss_cold | schematic | sink_dac |
-| sample_edge (own) | 39.97 ns | at least 39.5 ns | ss_cold | schematic and logic | cosim_smoke |
-| reset_after_sample (own) | 10.03 ns | at least 9 ns | ff_hot | schematic and logic | cosim_smoke |
+| flow_setup | 5.47 ns | at least 0 | slow corner | routed fcf_ctrl, 5% derate | flow |
+| flow_hold | 0.106 ns | at least 0 | fast corner | routed fcf_ctrl, 5% derate | flow |
+| gain_tt (own) | 0.8004 V | 0.792 to 0.808 V | tt | extracted leaves | step |
+| powerup (own) | 0.44 uA | at most 1.0 uA | ff_cold | extracted leaves, with the logic | powerup |
+| sink_code_step (own) | 0.0035 uA | at most 0.1 uA | ss_hot | extracted leaves | sink_step |
+| sink_fine_step (own) | 0.026 uA | at most 0.05 uA | ff_hot | extracted sink | sink_dac |
+| sample_edge (own) | 39.97 ns | at least 39.5 ns | ss_cold | extracted leaves and logic | cosim_smoke |
+| reset_after_sample (own) | 10.03 ns | at least 9 ns | ff_hot | extracted leaves and logic | cosim_smoke |
 
-The residual bench also prints the part of the error that follows the residual's sign (`odd_mv`) and the part that keeps its sign (`even_mv`). The noise figure assumes that the OTA's output noise is sampled at the four window edges, which overstates it. The powerup row runs the datasheet's power-up sequence: supply, references and bias ramped over 1 us, `rst_n` released 8 us later, the trim, and the residual through VDUMP. The model row compares the model, fitted at the same corner from block runs, with five transistor frames of 0 to 0.8 pC. The flow rows take the stock OpenROAD flow's own reports at the kit's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners.
+The residual bench also prints the part of the error that follows the residual's sign (`odd_mv`) and the part that keeps its sign (`even_mv`). The noise figure assumes that the OTA's output noise is sampled at the four window edges, which overstates it. The powerup row runs the datasheet's power-up sequence: supply, references and bias ramped over 1 us, `rst_n` released 8 us later, the trim, and the residual through VDUMP. The model row compares the model, fitted at the same corner from block runs, with five transistor frames of 0 to 0.8 pC. The flow rows take the stock OpenROAD flow's own reports at the kit's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners. The gain_tt row holds the full-scale swing at tt, which sets the size of Cf on the extraction. At ff the swing reaches 0.90 V and the output 0.25 V, where every row still holds.
 
 The same run plants three faults in copies of the project, and each is caught:
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| fault_circuit_settle | The reset gate's pfet at a fifth of its width, in the schematic and the layout script | settle, 125 ns at ss_hot |
-| fault_circuit_model | One fine unit resistor of bit 1 164 um long in place of 264 um | sink_fine_step, 0.132 uA at ff_hot |
+| fault_circuit_settle | The reset gate's pfet at a fifth of its width, in the schematic and the layout script | settle, 124 ns at ss_hot |
+| fault_circuit_model | One fine unit of bit 1 164 um long in place of 264 um, in the schematic and the layout script | sink_fine_step, 0.136 uA at ff_hot |
 | fault_logic | The fine search keeps its bit on `dec` low | logic_bench, 223 failures |
 
-`signoff run signoff/fcf_core.toml` in the same CI run checks the drawn core alone. It ends in SIGNOFF PASS.
+## Drawn leaves
 
-| Check | Result |
-|---|---|
-| DRC, Magic and KLayout | no errors |
-| LVS, netgen | 38 devices and 19 ports match |
-| Area | 7,951 um2 (128 x 61.5 um) |
-| phase_margin of the core alone, integrating, 0.5 pF | 81.4 deg at ff_hot, at least 55 deg |
-| fault `layout_cf_plates` (Cf's plates exchanged in the layout script) | caught by LVS |
+Each leaf has its own configuration of kind analog in signoff/, with Magic's and KLayout's DRC, netgen's LVS, the five locked corners and one row on that leaf alone, simulated from its extraction. In the same CI run each ends in SIGNOFF PASS with no DRC error in either deck.
 
-![fcf_core layout](doc/fcf_core_layout.png)
+| Leaf | Area | LVS, devices and ports | Own row | Figure | Limit | Worst at |
+|---|---|---|---|---|---|---|
+| fcf_core | 7,951 um2 | 55 and 19 | phase_margin, core alone, integrating, 0.5 pF | 81.5 deg | at least 55 deg | ff_hot |
+| fcf_sink | 14,051 um2 | 165 and 14 | sink_fine_step, largest fine step error | 0.026 uA | at most 0.05 uA | ff_hot |
+| fcf_comparator | 1,632 um2 | 50 and 6 | comparator_delay, decision at 1 mV | 1.77 ns | at most 3 ns | ss_cold |
+| fcf_bias | 2,847 um2 | 23 and 5 | bias_ota_current, OTA bias current | 10.09 uA | 9.5 to 10.5 uA | ff_hot |
+| fcf_flip_drive | 646 um2 | 56 and 15 | flip_gap, non-overlap of the phases | 0.188 ns | at least 0.1 ns | ff_cold |
+| fcf_cascode | 187 um2 | 1 and 3 | cascode_tau, input time constant at 20 uA | 3.97 ns | at most 4.0 ns | ss_hot |
+| Sum | 27,314 um2 | | | | | |
 
-The core contains the OTA, Cf, the 14 fF top plate compensation capacitor, the four flip gates, the reset gate and the input steering. The input pair and the folding mirror are common-centroid (ABBA) with dummies, and the four flip gates are mirrored about Cf. The break-before-make phase generators and gate drivers are a leaf of their own, fcf_flip_drive, which stays a schematic with estimated wire loads on the phase lines.
+Two planted layout faults are caught by LVS: `layout_cf_plates` in fcf_core.toml (Cf's plates exchanged in the layout script) and `layout_sink_unit` in fcf_sink.toml (the unit of coarse bit 2 strapped to the source of bit 1).
+
+![Drawn leaves at one scale](doc/leaves_layout.png)
+
+The schematic of each leaf says what is drawn, device by device: a finger or a run of fingers is an instance of its own where the layout splits a device for a common centroid, and the dummies are in the schematic too. The leaves are not yet placed and routed into one macro. netlist/fcf_channel.spice joins them, with estimated wire loads on the phase lines from fcf_flip_drive into the core. The datasheet's Layout section gives the matching of each leaf.
 
 ## Block benches
 
-These figures are from `make blocks` at typical, `make ota-gain` (ff_hot and ss_cold), `make comparator-offset` (20 seeds) and `make mismatch` (20 seeds), each run on 19 Dec 2026 on the design as committed, and from the CI run and the model's make targets where the row says so. fcf_core is its extraction wherever a bench uses it, and fcf_ota on its own is its schematic without wire loads. They check each block against its share of the budget and gate nothing.
+These figures are from `make blocks` at typical, `make ota-gain` (ff_hot and ss_cold), `make comparator-offset` (20 seeds) and `make model-mismatch` (the offsets bench over 20 seeds), each run on 20 Dec 2026 on the design as committed, and from the CI run and the model's make targets where the row says so. Every drawn leaf is its extraction wherever a bench uses it, and fcf_ota on its own is its schematic without wire loads. They check each block against its share of the budget and gate nothing.
 
 | Block | Figure | Value | Budget |
 |---|---|---|---|
-| fcf_ota | Open-loop gain over 0.22 to 1.31 V out (tt, ff_hot, ss_cold) | 88.7, 85.7, 90.2 dB | at least 70 dB |
+| fcf_ota | Open-loop gain over 0.22 to 1.31 V out (tt, ff_hot, ss_cold) | 88.6, 85.4, 90.2 dB | at least 70 dB |
 | fcf_ota | Supply current | 455 uA | about 450 uA |
-| fcf_ota | Slew, rising and falling | 183, 126 V/us | at least 100 V/us |
-| fcf_core | Two flip gates in series (tt, ss_cold) | 1.33, 2.49 kohm | under 2.6 kohm at ss_cold |
-| fcf_core | Reset gate (tt, ss_cold) | 1.07, 1.97 kohm | under 4.8 kohm |
-| fcf_sink | Coarse and fine LSB | 7.506, 0.597 uA | 7.5, 0.6 uA |
-| fcf_sink | Worst coarse and fine step error | 0.033, 0.007 uA | |
+| fcf_ota | Slew, rising and falling | 182, 126 V/us | at least 100 V/us |
+| fcf_core | Two flip gates in series (tt) | 1.33 kohm | under 2.6 kohm at ss_cold |
+| fcf_core | Reset gate (tt) | 1.07 kohm | under 4.8 kohm |
+| fcf_sink | Coarse and fine LSB | 7.503, 0.590 uA | 7.5, 0.6 uA |
+| fcf_sink | Worst coarse and fine step error | 0.011, 0.013 uA | |
 | fcf_sink | Output conductance at full code | 0.043 uS | well under 10 uS |
-| fcf_sink | Bias line noise against the DAC's, 1 to 10 MHz | 5.5% | under 10% |
-| fcf_cascode | Input time constant at 20 uA | **3.4 ns, over budget** | under 2.5 ns |
-| fcf_cascode | Capacitance added to isig | 70 fF | about 0.1 pF with the sink's |
-| fcf_comparator | Decision delay at 1 mV | 0.63 ns | under 3 ns |
-| fcf_comparator | Input-referred offset sigma, 20 seeds | 4.49 mV | at most 6 mV |
-| fcf_comparator | Kickback on the input | 0.38 mV | |
-| fcf_channel | Rest level at zero charge against VREF, sigma over 20 seeds (range -0.8 to 10.6 mV) | 2.8 mV | |
-| fcf_channel | Comparator offset in the channel, sigma over 20 seeds | 4.39 mV | at most 6 mV |
-| fcf_ctrl | `bias_fast` falls after `rst_n` rises (cosim_smoke) | 3.4 ns | next clock edge |
-| fcf_ctrl | `done` after a code load, from `rst_n` rising (cosim_smoke) | 3.5 ns | next clock edge |
-| fcf_ctrl | Routed on sky130hd: cells, power at the fast corner (flow) | 2,105 um2, 0.315 mW | |
-| model | Cf at tt, ss, ff (model bench in the CI run) | 1.071, 1.198, 0.951 pF | 1 pF drawn |
-| model | Window 2 against 50 ns, over the five corners | -0.13 to +0.04 ns | |
-| model | Rest level against VREF, over the five corners | 2.8 to 7.6 mV | |
-| model | Coarse and fine unit at tt | 7.555, 0.601 uA | 7.5, 0.6 uA |
+| fcf_sink | Capacitance added to isig | 36 fF | about 0.1 pF with the cascode's |
+| fcf_sink | Bias line noise against the DAC's, 1 to 10 MHz | 5.4% | under 10% |
+| fcf_cascode | Input time constant at 20 uA | **3.38 ns, over budget** | under 2.5 ns |
+| fcf_cascode | Capacitance added to isig | 66 fF | about 0.1 pF with the sink's |
+| fcf_comparator | Decision delay at 1 mV | 1.05 ns | under 3 ns |
+| fcf_comparator | Input-referred offset sigma, 20 seeds | 3.69 mV | at most 6 mV |
+| fcf_comparator | Kickback on the input | 0.82 mV | |
+| fcf_channel | Rest level at zero charge against VREF, sigma over 20 seeds (range -3.8 to 11.5 mV) | 3.8 mV | |
+| fcf_channel | Comparator offset in the channel, sigma over 20 seeds | 5.3 mV | at most 6 mV |
+| fcf_ctrl | `bias_fast` falls after `rst_n` rises (cosim_smoke) | 23.4 ns | after the synchroniser |
+| fcf_ctrl | `done` after a code load, from `rst_n` rising (cosim_smoke) | 23.5 ns | after the synchroniser |
+| fcf_ctrl | Routed on sky130hd: cells, power at the fast corner (flow, CI run) | 2,157 um2, 0.327 mW | |
+| model | Cf at tt, ss, ff (model bench in the CI run) | 0.993, 1.111, 0.882 pF | 1.00 pF at tt |
+| model | Window 2 against 50 ns, over the five corners | -0.12 to +0.04 ns | |
+| model | Rest level against VREF, over the five corners | 3.1 to 8.2 mV | |
+| model | Coarse and fine unit at tt | 7.552, 0.594 uA | 7.5, 0.6 uA |
 | model | Frame noise of the model against the .noise estimate, over the five corners | within 0.4% | |
-| model | 10,000 frames at tt with noise (`make model-records`): INL, rms | 0.008%, 0.99 mV | |
-| model | Trim over 1,000 mismatch draws by fcf_ctrl (`make trim-population`): mean, sigma, worst | 0.28, 0.18, 0.67 uA | at most 1.0 uA |
+| model | 10,000 frames at tt with noise (`make model-records`): INL, rms | 0.008%, 1.00 mV | |
+| model | Trim over 1,000 mismatch draws by fcf_ctrl (`make trim-population`): mean, sigma, worst | 0.28, 0.18, 0.66 uA | at most 1.0 uA |
 
-The cascode's input time constant misses the plan's 2.5 ns because a single pfet of the kit reaches at most about 17.5 gm/Id at 20 uA, so the sensor's 1 pF alone gives 2.9 ns. The `arrival` bench (`make datasheet-margins`) shows that at 20 uA a full-scale step must reach its midpoint at least 10 ns before window 2 opens for an error under 1 mV. The frame benches bring it 14 ns before, so their figures do not show it. The comparator's preamplifier takes its bias from the supply through a res_high_po tail, not from `ibias`. It has no feedback loop, so it has no start-up state. The rest level comes from the `offsets` bench, a frame without charge with the code's current cancelled, and the comparator offset in the channel from the same bench, with the output ramped through VREF at 0.1 mV/ns and the comparator strobed every 10 ns.
+The cascode's input time constant misses the plan's 2.5 ns because a single pfet of the kit reaches at most about 17.5 gm/Id at 20 uA, so the sensor's 1 pF alone gives 2.9 ns. Its own row holds it at 4.0 ns, which the datasheet's arrival margin assumes. The `arrival` bench (`make datasheet-margins`) shows that at 20 uA a full-scale step must reach its midpoint at least 10 ns before window 2 opens for an error under 1 mV. The frame benches bring it 14 ns before, so their figures do not show it. The comparator's preamplifier takes its bias from the supply through a res_high_po tail, not from `ibias`. It has no feedback loop, so it has no start-up state. The rest level comes from the `offsets` bench, a frame without charge with the code's current cancelled, and the comparator offset in the channel from the same bench, with the output ramped through VREF at 0.1 mV/ns and the comparator strobed every 10 ns. The comparator's kickback rose from 0.38 to 0.82 mV once drawn, because the extraction couples the preamplifier's outputs to `inn` by about 0.7 fF. The offset bench includes it.
 
 ## Sign-off
 
@@ -144,23 +152,25 @@ The model and the logic have their own targets:
 
 ## Run times
 
-One ngspice thread a run. Times are wall-clock seconds of one run (the median), taken from the file times in each run's folder of the CI run on a clean clone on 19 Dec 2026 on 8 cores. That `signoff run signoff/fcf.toml` took 7.7 minutes, of which the three planted faults took 37 s, `signoff run signoff/fcf_core.toml` under a minute, and the whole of .ci/run 8.0 minutes (53 CPU minutes). A second run on the final commit, which changed only this table, gave the same figures but took 16.8 minutes (86 CPU minutes), because each simulation took more CPU time on the machine then.
+One ngspice thread a run. Times are wall-clock seconds of one run (the median), taken from the file times in each run's folder of the CI run on a clean clone on 20 Dec 2026 on 8 cores. That `signoff run signoff/fcf.toml` took 12.8 minutes, of which the three planted faults took 80 s, the six leaf configurations took under a minute together, and the whole of .ci/run 14.2 minutes (88 CPU minutes). Drawing all six leaves takes under a minute.
 
 | Bench | Runs | Seconds a run | What it runs |
 |---|---|---|---|
-| frame | 5 | 52 | fcf_channel with fcf_ctrl in d_cosim: trim at 65 uA, frames of 0 and 0.8 pC, settle and reset held 400 ns |
-| trim | 45 | 32 | Trim at 20, 65 and 110 uA at five corners, and 30 mismatch runs |
-| powerup | 5 | 74 | Supply ramp, 8 us in reset, trim at 65 uA, residual through VDUMP |
-| model | 5 | 73 | Block runs for the fit (sink, OTA gain, loop, trim window, comparator, noise, core frames), then the INL bench's frames |
-| trim_temp | 5 | 27 | Trim at 27 C, then the residual at -20 and 85 C |
-| step | 5 | 16 | Full-scale frame at fixed codes, settle and reset held 400 ns |
-| inl | 5 | 33 | Nine frames from 0 to 0.8 pC |
-| residual | 5 | 12 | Frames with +3, 0 and -3 uA of residual |
-| loop | 5 | 5 | Tian probe at the inn/sum join, integrating and reset configurations |
-| noise | 5 | 6 | .noise of the integrating configuration, frame weighting in Python |
-| flow | 1 | 83 | fcf_ctrl through the OpenROAD flow, slow and fast corners |
-| logic, logic_reset | 1 each | 4, under 1 | fcf_ctrl in Icarus |
-| cosim_smoke, sink_step, sink_dac | 5 each | 12, 2, under 1 | Frame order and code load on the analog side, sink current after a code change, sink steps |
+| frame | 5 | 92 | fcf_channel with fcf_ctrl in d_cosim: trim at 65 uA, frames of 0 and 0.8 pC, settle and reset held 400 ns |
+| trim | 45 | 49 | Trim at 20, 65 and 110 uA at five corners, and 30 mismatch runs |
+| powerup | 5 | 129 | Supply ramp, 8 us in reset, trim at 65 uA, residual through VDUMP |
+| model | 5 | 120 | Block runs for the fit (sink, OTA gain, loop, trim window, comparator, noise, core frames), then the INL bench's frames |
+| trim_temp | 5 | 52 | Trim at 27 C, then the residual at -20 and 85 C |
+| step | 5 | 25 | Full-scale frame at fixed codes, settle and reset held 400 ns |
+| inl | 5 | 58 | Nine frames from 0 to 0.8 pC |
+| residual | 5 | 25 | Frames with +3, 0 and -3 uA of residual |
+| loop | 5 | 7 | Tian probe at the inn/sum join, integrating and reset configurations |
+| noise | 5 | 10 | .noise of the integrating configuration, frame weighting in Python |
+| flow | 1 | 88 | fcf_ctrl through the OpenROAD flow, slow and fast corners |
+| logic, logic_reset | 1 each | 5, under 1 | fcf_ctrl in Icarus |
+| cosim_smoke, sink_step, sink_dac | 5 each | 13, 3, 2 | Frame order and code load on the analog side, sink current after a code change, sink steps |
+
+Against the CI run of 19 Dec, when only the core was drawn, the channel benches take about 1.5 times as long. One timing at tt, of the step bench's deck run by hand, took 40 s with the extracted sink and 33 s with the sink's schematic. The rest of the rise was not traced to its cause.
 
 ## Files
 

@@ -2,7 +2,7 @@
 
 ## Design
 
-alpen-flip reads one pixel of a DEPFET-type sensor. The sensor's drain current enters through a common-gate pfet cascode (`in` to `isig`). A resistor DAC sinks the sensor's bias current from `isig`, and what is left is integrated by a flip capacitor filter: one OTA with Cf = 1 pF (cap_mim_m3_1, 22.2 um square) in feedback. The filter integrates the baseline for 50 ns, flips Cf during a 30 ns flattop, and integrates baseline plus signal for another 50 ns, so that the baseline cancels. The settled output is
+alpen-flip reads one pixel of a DEPFET-type sensor. The sensor's drain current enters through a common-gate pfet cascode (`in` to `isig`). A resistor DAC sinks the sensor's bias current from `isig`, and what is left is integrated by a flip capacitor filter: one OTA with Cf = 1 pF in feedback (a cap_mim_m3_1 of 21.37 um square, which with the compensation capacitor and the drawn wiring from `out` and its top plate to the summing node gives 1.00 pF at tt). The filter integrates the baseline for 50 ns, flips Cf during a 30 ns flattop, and integrates baseline plus signal for another 50 ns, so that the baseline cancels. The settled output is
 
     out = VREF - Q / Cf
 
@@ -13,13 +13,15 @@ A Python model of the channel (model/channel.py) gives the settled output, the t
 | Block | Cell | Contents |
 |---|---|---|
 | Bias | fcf_bias | nfet mirror from the 10 uA `ibias` current, pfet mirror for the sink replica |
-| Input cascode | fcf_cascode | 96/0.18 pfet in its own n-well tied to `in` |
+| Input cascode | fcf_cascode | 96/0.18 pfet in its own n-well tied to `in`, with a guard ring |
 | Bias-current sink | fcf_sink | 4-bit coarse DAC (7.5 uA), 4-bit fine DAC (0.6 uA), res_high_po units under nfet cascodes, replica-set cascode line |
 | OTA | fcf_ota | Folded-cascode stage with an nfet pair, common-source output stage, Miller compensation, about 455 uA. Part of fcf_core |
-| Filter core | fcf_core | The OTA, Cf, a 14 fF top plate compensation capacitor, four flip transmission gates, the reset switch and the input steering. Drawn in Magic and simulated from its extraction |
+| Filter core | fcf_core | The OTA, Cf, a 13 fF top plate compensation capacitor, four flip transmission gates, the reset switch and the input steering |
 | Flip drivers | fcf_flip_drive | Break-before-make phase generators and gate drivers for fcf_core |
 | Comparator | fcf_comparator | Resistor-loaded preamplifier with a res_high_po tail from the supply, StrongARM, NAND SR latch |
 | Control | fcf_ctrl | Frame sequencer and binary-search trim, SystemVerilog |
+
+Every analog leaf is drawn in Magic from the kit's device generators, and every bench simulates it from its extraction (capacitance only).
 
 ## Ports of fcf_channel
 
@@ -79,7 +81,7 @@ The sink's cascode line is filtered by 1.07 Mohm and 10 pF, so it must be charge
 3. Keep `rst_n` low for at least 8 us after vdd, `ibias` and the references are within range.
 4. Release `rst_n`. After the synchroniser's two edges `bias_fast` falls, and the trim or the frames start. In `cosim_smoke` at tt, `bias_fast` falls 23.4 ns after `rst_n` rises.
 
-A reset of the logic later on needs no wait, because the line stays charged. The `powerup` bench runs this sequence at every corner with a 1 us ramp. In the CI run of 19 Dec 2026 (extracted core, other blocks on their schematics) the line is within 0.11 mV of its final value at the release (`line_error_mv`), and the trim that follows meets the residual limit (see the README).
+A reset of the logic later on needs no wait, because the line stays charged. The `powerup` bench runs this sequence at every corner with a 1 us ramp. In the CI run of 20 Dec 2026 (every leaf extracted) the line is within 0.12 mV of its final value at the release (`line_error_mv`), and the trim that follows meets the residual limit (see the README).
 
 ## Trim procedure
 
@@ -102,56 +104,67 @@ Each trim step resets Cf, integrates the residual for one unflipped window and s
 
 ## Electrical characteristics
 
-Limits are the specification's. "CI" is `signoff run signoff/fcf.toml` in the CI run of 19 Dec 2026 on a clean clone, over the corners tt, ss_hot, ss_cold, ff_hot and ff_cold. In that run, and in every other run named here, fcf_core is simulated from its extraction (capacitance only) unless the source says schematic, and the other blocks on their schematics. "Schematic" figures come from `signoff sim signoff/fcf.toml step residual loop --schematic --samples 0` on the same design. Each figure is the worst over the corners unless a condition is given.
+Limits are the specification's. "CI" is `signoff run signoff/fcf.toml` in the CI run of 20 Dec 2026 on a clean clone, over the corners tt, ss_hot, ss_cold, ff_hot and ff_cold. In that run, and in every other run named here, every analog leaf is simulated from its extraction (capacitance only) unless the source says schematic. "Schematic" figures come from `signoff sim signoff/fcf.toml step residual loop --schematic --samples 0` on the same design. Each figure is the worst over the corners unless a condition is given.
 
 | Parameter | Condition | Value | Limit | Source | Run |
 |---|---|---|---|---|---|
-| Full-scale frame settled to 1 mV, trimmed channel | tt / every corner | 15.8 / 18.4 ns | at most 40 ns | extracted core, with the logic | CI, frame |
-| 0.8 V step settled to 1 mV | every corner | 17.8 ns schematic, 17.9 ns extracted (ss_hot) | at most 40 ns | schematic and extracted core | step |
-| Endpoint INL, 0 to 0.8 pC | every corner | 0.078% (ss_cold) | at most 0.5% | extracted core | CI, inl |
+| Full-scale frame settled to 1 mV, trimmed channel | tt / every corner | 16.9 / 19.8 ns | at most 40 ns | extracted leaves, with the logic | CI, frame |
+| 0.8 V step settled to 1 mV | every corner | 18.5 ns schematic, 19.3 ns extracted (ss_cold) | at most 40 ns | schematic and extracted leaves | step |
+| Output swing for 0.8 pC | tt | 0.800 V extracted, 0.848 V schematic | 0.792 to 0.808 V extracted (own row) | extracted leaves and schematic | CI, step |
+| Endpoint INL, 0 to 0.8 pC | every corner | 0.106% (ss_cold) | at most 0.5% | extracted leaves | CI, inl |
 | Endpoint INL with frame noise | tt, 10,000 frames | 0.008% | | model | `make model-records` |
-| Output error for a 3 uA residual | every corner | 1.71 mV schematic (ss_hot), 1.96 mV extracted (ff_hot) | at most 6 mV | schematic and extracted core | residual |
-| Phase margin, integrating, 0.5 pF | every corner | 84.5 deg schematic, 81.2 deg extracted (ff_hot) | at least 55 deg | schematic and extracted core | loop |
-| Output noise, 110 uA sunk | 85 C | 1.05 mV rms (ff_hot) | at most 1.5 mV rms | extracted core, an estimate from .noise | CI, noise |
-| Frame noise of the model against the .noise estimate | every corner, at the corner's temperature | within 0.4% (0.98 against 0.98 mV rms at tt) | | model and extracted core | CI, model |
-| Output noise of 10,000 model frames | tt | 0.99 mV rms | | model | `make model-records` |
-| Supply power, sensor current excluded | tt | 1.02 mW | at most 3 mW | extracted core | CI, frame |
-| Power of fcf_ctrl | fast corner, OpenSTA's default activity | 0.315 mW | | routed logic | CI, flow |
-| Residual after trim | 20, 65, 110 uA | 0.52 uA (ff_cold, 110 uA) | at most 1.0 uA | extracted core, with the logic | CI, trim |
-| Residual after trim, mismatch | tt, 10 seeds | 0.58 uA | at most 1.0 uA | extracted core, with the logic | CI, trim |
-| Residual after trim, mismatch population | tt, 1,000 draws, 20 to 110 uA | mean 0.28, sigma 0.18, worst 0.67 uA | at most 1.0 uA | model, trimmed by fcf_ctrl | `make trim-population` |
-| Residual after power-up and trim | 65 uA | 0.36 uA | at most 1.0 uA | extracted core, with the logic | CI, powerup |
-| Drift of a trim made at 27 C | -20 to 85 C | 0.91 uA (ss_hot) | 3 uA (stretch) | extracted core, with the logic | CI, trim_temp |
-| Model against five transistor frames | every corner | 0.22 mV (ss_hot) | at most 4 mV | model and extracted core | CI, model |
-| Latest arrival of the signal step before window 2 for an error under 1 mV | 20 uA of sensor bias, full scale | 10 ns (tt, ss_hot, ff_hot), 7 ns (ss_cold, ff_cold) | | extracted core | `make datasheet-margins`, arrival |
-| Output during a frame of twice full scale (1.6 pC) | every corner | 6 to 11 mV | | extracted core | `make datasheet-margins`, overload |
-| Error of the full-scale frame after the overload | every corner | 0.08 mV | | extracted core | `make datasheet-margins`, overload |
-| Output offset at zero charge, sigma | tt, 20 seeds | 2.8 mV | | extracted core | `make mismatch`, offsets |
-| Comparator offset in the channel, sigma | tt, 20 seeds | 4.39 mV | | extracted core | `make mismatch`, offsets |
-| fcf_ctrl setup and hold slack, 5% derate | slow and fast corners | 5.37 and 0.107 ns | at least 0 | routed logic | CI, flow |
-| fcf_core area | | 7,951 um2 | | layout | CI, `signoff run signoff/fcf_core.toml` |
+| Output error for a 3 uA residual | every corner | 2.72 mV schematic (ss_hot), 1.87 mV extracted (ff_hot) | at most 6 mV | schematic and extracted leaves | residual |
+| Phase margin, integrating, 0.5 pF | every corner | 84.7 deg schematic, 81.3 deg extracted (ff_hot) | at least 55 deg | schematic and extracted leaves | loop |
+| Output noise, 110 uA sunk | 85 C | 1.08 mV rms (ff_hot) | at most 1.5 mV rms | extracted leaves, an estimate from .noise | CI, noise |
+| Frame noise of the model against the .noise estimate | every corner, at the corner's temperature | within 0.4% (0.995 against 0.997 mV rms at tt) | | model and extracted leaves | CI, model |
+| Output noise of 10,000 model frames | tt | 1.00 mV rms | | model | `make model-records` |
+| Supply power, sensor current excluded | tt | 1.02 mW | at most 3 mW | extracted leaves | CI, frame |
+| Power of fcf_ctrl | fast corner, OpenSTA's default activity | 0.327 mW | | routed logic | CI, flow |
+| Residual after trim | 20, 65, 110 uA | 0.55 uA (ff_cold, 110 uA) | at most 1.0 uA | extracted leaves, with the logic | CI, trim |
+| Residual after trim, mismatch | tt, 10 seeds | 0.64 uA | at most 1.0 uA | extracted leaves, with the logic | CI, trim |
+| Residual after trim, mismatch population | tt, 1,000 draws, 20 to 110 uA | mean 0.28, sigma 0.18, worst 0.66 uA | at most 1.0 uA | model, trimmed by fcf_ctrl | `make trim-population` |
+| Residual after power-up and trim | 65 uA | 0.44 uA (ff_cold) | at most 1.0 uA | extracted leaves, with the logic | CI, powerup |
+| Drift of a trim made at 27 C | -20 to 85 C | 0.98 uA (ss_hot) | 3 uA (stretch) | extracted leaves, with the logic | CI, trim_temp |
+| Model against five transistor frames | every corner | 0.24 mV (ss_hot) | at most 4 mV | model and extracted leaves | CI, model |
+| Latest arrival of the signal step before window 2 for an error under 1 mV | 20 uA of sensor bias, full scale | 10 ns (tt, ss_hot, ff_hot), 7 ns (ss_cold, ff_cold) | | extracted leaves | `make datasheet-margins`, arrival |
+| Output during a frame of twice full scale (1.6 pC) | every corner | 6 to 11 mV | | extracted leaves | `make datasheet-margins`, overload |
+| Error of the full-scale frame after the overload | every corner | 0.07 mV | | extracted leaves | `make datasheet-margins`, overload |
+| Output offset at zero charge, sigma | tt, 20 seeds | 3.8 mV | | extracted leaves | `make model-mismatch`, offsets |
+| Comparator offset in the channel, sigma | tt, 20 seeds | 5.3 mV | | extracted leaves | `make model-mismatch`, offsets |
+| fcf_ctrl setup and hold slack, 5% derate | slow and fast corners | 5.47 and 0.106 ns | at least 0 | routed logic | CI, flow |
+| Area of the six analog leaves | | 27,314 um2 | | layout | CI, the leaf configurations |
 
 The arrival is the midpoint of a 2 ns step, measured in steps of 25, 15, 10, 7, 5, 3 and 1 ns before window 2 opens. The last lead that still gives an error under 1 mV is quoted, so the true limit lies between it and the next later step. At 20 uA the cascode's input time constant is longest, which sets this margin. The frame benches bring the step 14 ns before window 2. During an overload the output stops near ground, and the reset that follows restores the next frame.
 
-The extracted core settles about as fast as the schematic (17.9 against 17.8 ns at the worst corner). Layout raises the worst residual error from 1.71 to 1.96 mV and lowers the worst phase margin from 84.5 to 81.2 deg. It also lowers the full-scale swing by about 5% at tt, because the drawn Cf with its parasitics is 1.07 pF there (model fit).
+The extracted leaves settle about as fast as the schematic (19.3 against 18.5 ns at the worst corner). Layout lowers the worst residual error from 2.72 to 1.87 mV and the worst phase margin from 84.7 to 81.3 deg. Cf is sized on the extraction, so the schematic swings 6% more than the drawn channel at tt.
 
 ## Layout
 
-fcf_core is drawn in Magic from the kit's device generators by layout/fcf_core.tcl (`make layout`). It measures 128 x 61.5 um (7,951 um2, from `signoff run signoff/fcf_core.toml` in the CI run of 19 Dec 2026). Every channel bench simulates it from its extraction, capacitance only, while the other blocks are simulated on their schematics.
+Every analog leaf is drawn in Magic from the kit's device generators, by one script a leaf in layout/ with the procedures that they share in layout/draw.tcl (`make layout`). Each leaf has a configuration of its own in signoff/, which checks it with Magic's and KLayout's DRC and with netgen's LVS and runs one row on that leaf alone from its extraction. Every channel bench simulates every leaf from its extraction, capacitance only. The picture shows the leaves at one scale (`make layout-plot`).
 
-![fcf_core layout](fcf_core_layout.png)
+![Drawn leaves at one scale](leaves_layout.png)
 
-The OTA sits on the left, with its pfet load and fold sources along the top and the input pair and folding mirror below, both common-centroid with dummies. The Miller capacitor is in the middle. Cf is on the right, with its top plate gates above it, its bottom plate gates below it, and the reset gate on its `out` side. The summing node is a short trunk on the far side of Cf, next to the compensation capacitor and the input steering gates. Every port is a labelled pin on metal, and the phase lines enter along the right edge.
+| Leaf | Size | Area | Matching and placement |
+|---|---|---|---|
+| fcf_core | 128 x 62 um | 7,951 um2 | Input pair and folding mirror common-centroid (A B B A) with dummies, fold sources in runs of A A B B B B A A, flip gates mirrored about Cf, the summing node a short trunk on the far side of Cf |
+| fcf_sink | 118 x 119 um | 14,051 um2 | Coarse and fine unit resistors in one array each with the bits interleaved about the array's centre, the replica's units among the coarse units and a dummy unit at each end. Each 264 um fine unit is four 66 um segments. Cascodes in one row at 1 uA per um. `vsss` reaches only the resistor ends and the filter capacitor |
+| fcf_comparator | 32 x 51 um | 1,632 um2 | Preamplifier pair in 2 um fingers and its load resistors (A B B A B A A B) common-centroid with dummies, StrongARM mirrored about one axis, latch outputs on neighbouring tracks between vdd shields |
+| fcf_bias | 93 x 31 um | 2,847 um2 | nfet mirror in 4 um units centred on the cascode feed, pfet mirror in runs of A B B A A B B A A B, cascodes as A B B A, dummies at the ends of each row |
+| fcf_flip_drive | 39 x 17 um | 646 um2 | One column a gate, every output on metal3 to the top edge, so the two lines of each complementary pair have the same length |
+| fcf_cascode | 10 x 18 um | 187 um2 | Eight 12 um fingers in an n-well tapped to `in`, inside a substrate guard ring. The first metal of `in` and `isig` covers opposite ends of the stripes, which halves their coupling to 8 fF |
+| All leaves | | 27,314 um2 | |
+
+The areas come from the six leaf configurations in the CI run of 20 Dec 2026. The leaves are not yet placed and routed into one macro. netlist/fcf_channel.spice joins them, with estimated wire loads on the phase lines from fcf_flip_drive into the core.
 
 ## Curves
 
 ![Transfer and INL at typical](transfer_tt.png)
 
-Settled output and endpoint INL at tt, from the inl bench on the schematic and on the extracted core (`make datasheet-plots`). The extracted core's larger Cf gives it less swing for the same charge.
+Settled output and endpoint INL at tt, from the inl bench on the schematic and with every leaf extracted (`make datasheet-plots`). Cf is sized on the extraction, whose coupling from `out` and the top plate to the summing node adds to the MIM, so the schematic swings about 6% more for the same charge.
 
 ![Settling at typical](settling_tt.png)
 
-Distance from the final value after window 2 closes and after the reset of a full-scale frame, at tt, from the step bench on the schematic and on the extracted core (`make datasheet-plots`). The dashed line is the 1 mV band.
+Distance from the final value after window 2 closes and after the reset of a full-scale frame, at tt, from the step bench on the schematic and with every leaf extracted (`make datasheet-plots`). The dashed line is the 1 mV band.
 
 ![Trim residual over a mismatch population](trim_residual_histogram.png)
 
@@ -159,4 +172,4 @@ Residual after trim for 1,000 mismatch draws of the sink's bit currents and the 
 
 ![Trim and frames at typical](frame_tt.png)
 
-The frame bench at the typical corner (extracted core, other blocks schematic, `make frame`): the trim search, a frame without signal, a full-scale frame, and a full-scale frame whose settle and reset phases are held for 400 ns.
+The frame bench at the typical corner (every leaf extracted, `make frame`): the trim search, a frame without signal, a full-scale frame, and a full-scale frame whose settle and reset phases are held for 400 ns.
