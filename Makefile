@@ -63,7 +63,7 @@ layout:
 	for leaf in $(LAYOUT_LEAVES); do $(MAKE) --no-print-directory layout-$$leaf || exit 1; done
 
 # One leaf alone, leaving the others in place
-layout-%: layout/%.tcl layout/draw.tcl
+layout-%: layout/%.tcl layout/lib/draw.tcl
 	rm -rf build/layout/$* build/layout/$*.gds
 	mkdir -p build/layout/$*
 	cd build/layout/$* && $(MAGIC) ../../../layout/$*.tcl < /dev/null > magic.log 2>&1

@@ -10,7 +10,7 @@ set cascode_dummy {5 2 1}
 set cascode_bias {2 1 1}
 
 # Drawing procedures
-source [file join [file dirname [info script]] draw.tcl]
+source [file join [file dirname [info script]] lib draw.tcl]
 
 load fcf_bias
 box values 0 0 0 0

@@ -4,7 +4,7 @@
 set cascode {96 0.18 8}
 
 # Drawing procedures
-source [file join [file dirname [info script]] draw.tcl]
+source [file join [file dirname [info script]] lib draw.tcl]
 
 load fcf_cascode
 box values 0 0 0 0

@@ -1,6 +1,6 @@
 # Residual comparator layout
 
-source [file join [file dirname [info script]] draw.tcl]
+source [file join [file dirname [info script]] lib draw.tcl]
 
 load fcf_comparator
 box values 0 0 0 0

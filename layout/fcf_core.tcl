@@ -34,7 +34,7 @@ set ota(zero)           {1.41 5}
 set ota(miller)         {19 19}
 
 # Drawing procedures
-source [file join [file dirname [info script]] draw.tcl]
+source [file join [file dirname [info script]] lib draw.tcl]
 
 load fcf_core
 box values 0 0 0 0

@@ -36,7 +36,7 @@ set pitch 1.3
 set out_offset 0.4
 
 # Drawing procedures
-source [file join [file dirname [info script]] draw.tcl]
+source [file join [file dirname [info script]] lib draw.tcl]
 
 # Move a placed device and its recorded geometry
 proc move_device {name dx dy} {

@@ -30,7 +30,7 @@ set bypass_p {2 0.15 1}
 set filter_cap {240 5 12}
 
 # Drawing procedures
-source [file join [file dirname [info script]] draw.tcl]
+source [file join [file dirname [info script]] lib draw.tcl]
 
 load fcf_sink
 box values 0 0 0 0

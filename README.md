@@ -178,7 +178,7 @@ Against the CI run of 19 Dec, when only the core was drawn, the channel benches 
 |---|---|
 | cells/ | Leaf cells, one hand-written SPICE subcircuit a file |
 | netlist/ | fcf_channel |
-| layout/ | One Magic script a drawn leaf, and the drawing procedures that they share |
+| layout/ | One Magic script a drawn leaf, and in layout/lib the drawing procedures that they share |
 | rtl/ | fcf_ctrl, its d_cosim wrapper and build |
 | benches/ | ngspice decks and their shared bench conditions |
 | model/ | The channel model, its fit (the model bench), the mismatch sigmas, the long records, and the fitted parameters in model/parameters |

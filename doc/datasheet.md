@@ -140,7 +140,7 @@ The extracted leaves settle about as fast as the schematic (19.3 against 18.5 ns
 
 ## Layout
 
-Every analog leaf is drawn in Magic from the kit's device generators, by one script a leaf in layout/ with the procedures that they share in layout/draw.tcl (`make layout`). Each leaf has a configuration of its own in signoff/, which checks it with Magic's and KLayout's DRC and with netgen's LVS and runs one row on that leaf alone from its extraction. Every channel bench simulates every leaf from its extraction, capacitance only. The picture shows the leaves at one scale (`make layout-plot`).
+Every analog leaf is drawn in Magic from the kit's device generators, by one script a leaf in layout/ with the procedures that they share in layout/lib/draw.tcl (`make layout`). Each leaf has a configuration of its own in signoff/, which checks it with Magic's and KLayout's DRC and with netgen's LVS and runs one row on that leaf alone from its extraction. Every channel bench simulates every leaf from its extraction, capacitance only. The picture shows the leaves at one scale (`make layout-plot`).
 
 ![Drawn leaves at one scale](leaves_layout.png)
 

@@ -42,7 +42,7 @@ Each entry is a failure met while the design and its benches were built, with it
 | Failure | Cause | Fix |
 |---|---|---|
 | The extracted channel swung 0.746 V for 0.8 pC at tt, 6.7% short of 0.800 V | The feedback capacitance is the 22.2 um MIM plus the compensation MIM plus the extracted coupling from `out` and the top plate to `sum`, 1.071 pF at tt | Cf drawn as a 21.37 um square and the compensation MIM as 2.35 um. A first try at 21.3 um gave 0.805 V, inside 1% but off centre |
-| The sink's layout put c1's 4 um switch into the cell of c3's 16 um two-finger switch, and LVS found `isig` shorted | The kit's generator names a cell by a short hash of its parameters, and the two hashes collided, so the second device reused the first one's cell | Every generated device is renamed to a cell of its own as soon as it is made (layout/draw.tcl) |
+| The sink's layout put c1's 4 um switch into the cell of c3's 16 um two-finger switch, and LVS found `isig` shorted | The kit's generator names a cell by a short hash of its parameters, and the two hashes collided, so the second device reused the first one's cell | Every generated device is renamed to a cell of its own as soon as it is made (layout/lib/draw.tcl) |
 | The sink failed DRC at nwell.2a, poly.2, m1.2, LU.2 and difftap.3 on its first drawings | Well edge below the pfets' own wells, facing gate pads 0.2 um apart, vias on L = 0.3 gate pads next to the stripes, cascodes over 15 um from a substrate tap, a tap column against the rail's end | Well raised, rows 1.5 um apart, pad vias moved out by 0.25 um, tap columns between the slices, rails from the first column |
 | The sink's fine step error rose from 0.007 to 0.013 uA at tt and to 0.026 uA at ff_hot | Each 264 um fine unit is drawn as four 66 um segments, and the three extra contact heads (about 1.2 kohm on 123 kohm) lower the fine step by about 1.2% | Kept, under the 0.05 uA row. Two segments of 132 um would restore most of it with a sink about 60% larger |
 | The comparator's preamplifier pair drawn as one four-finger A B B A device read 3.2 mV of offset without mismatch, and 1 mV decisions came out wrong | One side got both outer drain stripes, so amp_n carried twice amp_p's drain junction | Two mirrored two-finger devices, each drain an outer stripe of its own |
