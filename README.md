@@ -152,7 +152,7 @@ The model and the logic have their own targets:
 
 ## Run times
 
-One ngspice thread a run. Times are wall-clock seconds of one run (the median), taken from the file times in each run's folder of the CI run on a clean clone on 20 Dec 2026 on 8 cores. That `signoff run signoff/fcf.toml` took 12.8 minutes, of which the three planted faults took 80 s, the six leaf configurations took under a minute together, and the whole of .ci/run 14.2 minutes (88 CPU minutes). Drawing all six leaves takes under a minute.
+One ngspice thread a run. Times are wall-clock seconds of one run (the median), taken from the file times in each run's folder of the CI run on a clean clone on 20 Dec 2026 on 8 cores. That `signoff run signoff/fcf.toml` took 12.8 minutes, of which the three planted faults took 80 s, the six leaf configurations took under a minute together, and the whole of .ci/run 14.2 minutes (88 CPU minutes). A second run on the final code commit, which only moved the shared drawing procedures to layout/lib, gave the same figures in every configuration and took 12.0 minutes (73 CPU minutes). Drawing all six leaves takes under a minute.
 
 | Bench | Runs | Seconds a run | What it runs |
 |---|---|---|---|
