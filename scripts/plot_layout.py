@@ -26,7 +26,6 @@ def render(gds, pixels_per_um, folder):
     view.load_layout(str(gds), True)
     view.load_layer_props(LAYERS)
     view.max_hier()
-    view.zoom_fit()
     box = view.active_cellview().cell.dbbox()
     width = max(1, round(box.width() * pixels_per_um))
     height = max(1, round(box.height() * pixels_per_um))
