@@ -24,12 +24,6 @@ Isignal 0 in PWL(0 0 105n 0 107n 16u 193n 16u 195n 0 325n 0 327n 16u 413n 16u 41
 echo "step: full-scale frame, then settle and reset held 400 ns"
 run
 
-* final values at the end of each hold
-meas tran final_fs find v(out) at=789n
-meas tran final_rst find v(out) at=1189n
-let swing_v = final_rst - final_fs
-echo "swing_v = $&swing_v"
-
 * waveform for the settling script: window 2 ends at 390.2 ns, reset starts at 790.2 ns
 wrdata step_out.txt v(out)
 .endc

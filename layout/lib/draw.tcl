@@ -55,10 +55,12 @@ proc read_cell {def} {
 # Generate a kit device as a subcell at the origin and read back its rectangles
 # The generator names a cell by a short hash of its parameters, and a later device whose hash
 # collides would be drawn into this one's cell, so each device gets a cell of its own at once.
+# The cell carries the leaf's name too, because a macro that reads two leaves keeps only the
+# first of two cells with one name.
 proc generate {device name args} {
     box values 0 0 0 0
     magic::gencell sky130::$device $name {*}$args
-    set def device_$name
+    set def [cellname list window]_$name
     cellname rename [instance list celldef $name] $def
     writeall force $def
     return [read_cell $def]
