@@ -20,7 +20,7 @@ build/setup.stamp: requirements.txt
 	@touch $@
 
 # Main job: full-scale frames of the trimmed channel at typical, with a plot
-frame: setup all
+frame: setup all leaves
 	signoff sim $(CONFIG) frame --corner tt
 	$(PYTHON) -m scripts.plot_frame build/signoff/fcf.sim.frame/spec/frame/tt/frame_out.txt doc/frame_tt.png
 
@@ -38,20 +38,20 @@ signoff: setup all layout
 
 # Block benches at typical
 BLOCK_BENCHES := ota_gain ota_loop ota_step ota_bias flip_switch sink_dac sink_step sink_noise cascode comparator cosim_smoke
-blocks: setup all
+blocks: setup all leaves
 	for bench in $(BLOCK_BENCHES); do signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; done
 
 # OTA gain over the output range at the corners that bound it
-ota-gain: setup
+ota-gain: setup leaves
 	signoff sim $(CONFIG) ota_gain --corner ff_hot
 	signoff sim $(CONFIG) ota_gain --corner ss_cold
 
 # Comparator offset over 20 fixed mismatch seeds
-comparator-offset: setup
+comparator-offset: setup leaves
 	signoff sim $(CONFIG) comparator --corner tt --samples 20
 
 # Rest level and comparator offset in the channel, 20 fixed mismatch seeds
-mismatch: setup
+mismatch: setup all leaves
 	signoff sim $(CONFIG) offsets --corner tt --samples 20
 
 # Drawn leaves, each by its own Magic script from the kit's device generators
@@ -61,6 +61,13 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 layout:
 	rm -rf build/layout
 	for leaf in $(LAYOUT_LEAVES); do $(MAKE) --no-print-directory layout-$$leaf || exit 1; done
+
+# Leaves that are missing or older than their scripts, for the targets that simulate them
+LAYOUT_GDS := $(LAYOUT_LEAVES:%=build/layout/%.gds)
+.PHONY: leaves
+leaves: $(LAYOUT_GDS)
+build/layout/%.gds: layout/%.tcl layout/lib/draw.tcl
+	$(MAKE) --no-print-directory layout-$*
 
 # One leaf alone, leaving the others in place
 layout-%: layout/%.tcl layout/lib/draw.tcl
@@ -115,7 +122,7 @@ model-parameters: setup all layout
 	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/model_tt
 	cp build/model_tt/spec/model/tt/parameters.json model/parameters/tt.json
 
-model-mismatch: setup all
+model-mismatch: setup all leaves
 	signoff sim $(CONFIG) sink_dac offsets --corner tt --samples 20 --out build/model_mismatch
 	$(PYTHON) -m model.mismatch build/model_mismatch model/parameters/mismatch.json \
 		--command "signoff sim $(CONFIG) sink_dac offsets --corner tt --samples 20"

@@ -9,11 +9,24 @@
 * Trim ends at 1065 ns, then frame k starts at 1065 + 220k ns. Frame 0 has no signal,
 * frames 1 and 2 full scale. The clock stops twice in frame 2, to hold its settle
 * phase (1675 to 2075 ns) and its reset phase (2075 to 2475 ns) for 400 ns each.
-Vrun run 0 PWL(0 {vdd} 1682n {vdd} 1682.2n 0 2032n 0 2032.2n {vdd} 2092n {vdd} 2092.2n 0 2452n 0 2452.2n {vdd})
+* The first stop comes just after the sample edge at 1715 ns, so that the output
+* at that edge can be held against its settled value.
+Vrun run 0 PWL(0 {vdd} 1717n {vdd} 1717.2n 0 2072n 0 2072.2n {vdd} 2092n {vdd} 2092.2n 0 2452n 0 2452.2n {vdd})
 Isignal 0 in PWL(0 0 1388n 0 1390n 16u 1475n 16u 1477n 0 1608n 0 1610n 16u 1695n 16u 1697n 0)
 
 .tran 0.1n 2500n 0 0.2n
-.save v(out) v(swin) v(rst) v(flip) i(Vsupply) v(vdd_src)
+.save v(out) v(swin) v(rst) v(flip) i(Vsupply) v(vdd_src) v(sample) v(xdut.phs) v(xdut.rstn)
+
+* sample edge of frame 1 against window 2 closing and reset opening inside the core
+.meas tran sample_delay trig v(xdut.phs) val={vdd/2} fall=1 td=1440n targ v(sample) val={vdd/2} rise=1 td=1440n
+.meas tran reset_delay trig v(sample) val={vdd/2} rise=1 td=1440n targ v(xdut.rstn) val={vdd/2} rise=1 td=1440n
+.meas tran sample_after_window2_ns param='sample_delay*1e9'
+.meas tran rst_after_sample_ns param='reset_delay*1e9'
+
+* output at the sample edge of frame 2 against its value at the end of the hold
+.meas tran out_at_sample find v(out) when v(sample)={vdd/2} rise=1 td=1700n
+.meas tran out_held find v(out) at=2074n
+.meas tran sample_error_mv param='abs(out_at_sample - out_held)*1000'
 
 .control
 echo "frame: trim at the sensor current, then three frames, the last with two phases held"

@@ -5,7 +5,8 @@ Vclock clock_free 0 PULSE(0 {vdd} 5n 0.1n 0.1n 4.9n 10n)
 * rst_n rises at 2 ns, and the logic leaves reset on the edge at 25 ns, after its synchroniser's two edges
 .param reset_release=2n
 Vrst_n rst_n 0 PWL(0 0 {reset_release} 0 {reset_release + 0.1n} {vdd})
-Vtrim trim 0 {vdd}
+.param trim_request=1
+Vtrim trim 0 {vdd * trim_request}
 
 * load held low, and the stored code pins tied to it
 Vload load 0 0

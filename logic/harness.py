@@ -85,7 +85,9 @@ def frame_phases():
 
 
 def frame_table(coarse=0, fine=0, done=0, flipped=True):
-    """Expected outputs in each cycle of a frame. flipped tells whether the frame before left Cf flipped."""
+    """Expected outputs in each cycle of a frame. flipped tells whether the frame before left Cf flipped.
+
+    Before a trim or a code load (done = 0) both windows stay closed."""
     window1 = (RESET_NS, RESET_NS + WINDOW_NS)
     window2 = (window1[1] + FLATTOP_NS, window1[1] + FLATTOP_NS + WINDOW_NS)
     length = window2[1] + SETTLE_NS
@@ -99,7 +101,7 @@ def frame_table(coarse=0, fine=0, done=0, flipped=True):
     for start in range(0, length, CLOCK_NS):
         rows.append({
             "rst": int(start < RESET_NS),
-            "swin": int(window1[0] <= start < window1[1] or window2[0] <= start < window2[1]),
+            "swin": int(bool(done) and (window1[0] <= start < window1[1] or window2[0] <= start < window2[1])),
             "flip": int(start >= window1[1] + FLIP_DELAY_NS or (flipped and start < FLIP_DELAY_NS)),
             "strobe": 0,
             "sample": int(start == sample),

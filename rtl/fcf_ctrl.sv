@@ -125,10 +125,12 @@ module fcf_ctrl (
                 end
 
                 // Open the first window, or the trim window
+                // Until a trim has finished or codes are loaded, nothing is sunk, so the
+                // windows stay closed and the sensor current goes on to vdump.
                 RESET: begin
                     phase <= WINDOW1;
                     rst   <= 1'b0;
-                    swin  <= 1'b1;
+                    swin  <= trimming | done;
                     if (!trimming)
                         remaining <= WINDOW_LAST;
                     else if (!step[2])
@@ -152,7 +154,7 @@ module fcf_ctrl (
                 FLATTOP: begin
                     phase     <= WINDOW2;
                     remaining <= WINDOW_LAST;
-                    swin      <= 1'b1;
+                    swin      <= done;
                 end
 
                 WINDOW2: begin

@@ -150,6 +150,13 @@ def test_frame_table_known_answer():
     assert all(row["strobe"] == 0 and (row["coarse"], row["fine"], row["done"]) == (9, 6, 1) for row in rows)
 
 
+def test_frames_before_codes_keep_both_windows_closed():
+    rows = frame_table(coarse=0, fine=0, done=0)
+    assert len(rows) == 22
+    assert not any(row["swin"] for row in rows)
+    assert [number for number, row in enumerate(rows) if row["sample"]] == [21]
+
+
 def test_first_frame_starts_unflipped():
     assert frame_table(flipped=False)[0]["flip"] == 0
     assert frame_table(flipped=True)[0]["flip"] == 1
@@ -292,7 +299,7 @@ def test_reset_points_cover_every_phase():
 
 def test_frame_reset_points_land_in_their_phase():
     from logic.testbench import reset_points
-    rows = frame_table()
+    rows = frame_table(done=1)
     signature = {"RESET": (1, 0), "WINDOW1": (0, 1), "FLATTOP": (0, 0), "WINDOW2": (0, 1), "SETTLE": (0, 0)}
     for label, mode, cycle in reset_points():
         phase = label.split()[0]
