@@ -16,7 +16,7 @@ Vprobe drain isig 0 ac 0
 Isensor 0 in dc 20u ac 1
 Csensor in 0 1p
 
-Xcascode in drain vcasc fcf_cascode
+Xcascode in drain vcasc 0 fcf_cascode
 
 .control
 set num_threads=1

@@ -1,4 +1,4 @@
 * Input common-gate cascode
-.subckt fcf_cascode in isig vcasc
-Xcascode isig vcasc in in sky130_fd_pr__pfet_01v8 w=96 l=0.18 nf=8 ad=14.4 as=17.88 pd=98.4 ps=122.98 $ 0.18 um doubles gm*ro over 0.15 um, which halves the sensor capacitance seen from isig, and 96 um keeps in within 1.3 to 1.8 V
+.subckt fcf_cascode in isig vcasc vss
+Xcascode isig vcasc in in sky130_fd_pr__pfet_01v8 w=84 l=0.18 nf=24 ad=12.6 as=13.59 pd=91.2 ps=98.78 $ 84 um takes less gate capacitance off in than it costs in gm at 20 uA and keeps in under 1.8 V at 126 uA; 0.18 um keeps gm*ro, so isig sees little of the sensor; 3.5 um fingers take 10 fF less off isig at ff than 3 um ones
 .ends fcf_cascode

@@ -1,7 +1,7 @@
 * Readout channel
 
 .subckt fcf_channel in vcasc vref vdump ibias rst swin flip strobe bias_fast c0 c1 c2 c3 f0 f1 f2 f3 out dec vdd vss vsss
-Xcascode in isig vcasc fcf_cascode
+Xcascode in isig vcasc vss fcf_cascode
 Xbias ibias ib_ota ib_sink vdd vss fcf_bias
 Xsink isig ib_sink bias_fast c0 c1 c2 c3 f0 f1 f2 f3 vdd vss vsss fcf_sink
 
