@@ -16,6 +16,9 @@ Vprobe drain isig 0 ac 0
 Isensor 0 in dc 20u ac 1
 Csensor in 0 1p
 
+* route on in beyond the pad, estimated until the macro is drawn
+Croute in 0 3f
+
 Xcascode in drain vcasc 0 fcf_cascode
 
 .control
