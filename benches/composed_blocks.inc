@@ -4,7 +4,7 @@
 .include control_buffers.inc
 
 * blocks, the loop open between sum and inn
-Xcascode in isig vcasc fcf_cascode
+Xcascode in isig vcasc 0 fcf_cascode
 Xbias ibias ib_ota ib_sink vdd 0 fcf_bias
 Xsink isig ib_sink bias_fast c0 c1 c2 c3 f0 f1 f2 f3 vdd 0 vsss fcf_sink
 Xdrive rst swin flip phu phu_b phf phf_b rstn rstp phs phs_b phd phd_b vdd 0 fcf_flip_drive

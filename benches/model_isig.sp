@@ -10,7 +10,7 @@
 .include control_buffers.inc
 
 * blocks, isig held at the reference as the dump switch holds it
-Xcascode in isig vcasc fcf_cascode
+Xcascode in isig vcasc 0 fcf_cascode
 Xbias ibias ib_ota ib_sink vdd 0 fcf_bias
 Xsink isig ib_sink bias_fast c0 c1 c2 c3 f0 f1 f2 f3 vdd 0 vsss fcf_sink
 Visig isig vref dc 0 ac 1
