@@ -535,6 +535,9 @@ join_track bottom 0 vsss $x_vsss
 foreach name {fast c3 c2 c1 c0 f3 f2 f1 f0} {
     seg metal3 $x_pin($name) $y_bottom $x_pin($name) $y_stub 0.4
 }
+set x_isig [tcl::mathfunc::max {*}$isig_xs]
+cut 2 $x_isig $y_isig
+seg metal3 $x_isig $y_bottom $x_isig $y_isig 0.4
 seg metal3 $x_pin(fast) $y_stub $x_pin(fast) $y_bias_fast 0.4
 
 # Draw the tracks
@@ -547,7 +550,7 @@ foreach key [array names tracks] {
 
 # ---------------------------------------------------------------- ports
 pins_at [list \
-    isig metal2 [tcl::mathfunc::max {*}$isig_xs] $y_isig \
+    isig metal3 $x_isig 0.2 \
     ib_sink metal3 $x_ib 0.2 \
     bias_fast metal3 $x_pin(fast) 0.2 \
     c0 metal3 $x_pin(c0) 0.2 \
@@ -561,6 +564,17 @@ pins_at [list \
     vdd metal1 [expr {$x_rail0 + 0.5}] $y_vdd \
     vss metal1 [expr {$x_rail0 + 0.5}] $y_vss \
     vsss metal3 $x_vsss 0.2]
+
+# ---------------------------------------------------------------- orientation
+# Turn the leaf upside down, so the pins face the core above it in the macro
+# Each device is added to the selection by name, because select area leaves out subcells drawn in this session.
+select top cell
+select area
+foreach instance [cellname list childinst fcf_sink] {
+    select more cell $instance
+}
+puts "fcf_sink: turning [llength [lindex [what -list] 2]] devices upside down"
+upsidedown
 
 # ---------------------------------------------------------------- output
 finish fcf_sink
