@@ -6,29 +6,36 @@ set size(drive) {2 4}
 set size(nor) {0.65 2.6}
 
 # Gates left to right: type, name, inputs, output
-# Each phase generator runs from its input inverter through both halves, so every
-# complementary pair leaves from two neighbouring driver columns.
-set gates {}
-foreach {prefix in ph0 ph0_b ph1 ph1_b} {flip flip phu phu_b phf phf_b swin swin phd phd_b phs phs_b} {
-    lappend gates \
-        inv small ${prefix}_inv_in $in ${prefix}_in_b \
-        nor nor ${prefix}_nor0 [list $in ${prefix}_late1] ${prefix}_raw0 \
-        inv drive ${prefix}_drv0b ${prefix}_raw0 $ph0_b \
-        inv drive ${prefix}_drv0 $ph0_b $ph0 \
-        inv small ${prefix}_dly0a $ph0 ${prefix}_mid0 \
-        inv small ${prefix}_dly0b ${prefix}_mid0 ${prefix}_late0 \
-        nor nor ${prefix}_nor1 [list ${prefix}_in_b ${prefix}_late0] ${prefix}_raw1 \
-        inv drive ${prefix}_drv1b ${prefix}_raw1 $ph1_b \
-        inv drive ${prefix}_drv1 $ph1_b $ph1 \
-        inv small ${prefix}_dly1a $ph1 ${prefix}_mid1 \
-        inv small ${prefix}_dly1b ${prefix}_mid1 ${prefix}_late1
+# The reset drivers come first, then each phase generator in the core's pin order. A generator
+# half runs from its NOR through the delay pair to its two drivers, so every complementary pair
+# leaves from two neighbouring driver columns, each feeding one column to its left.
+proc generator_half {prefix in side} {
+    upvar ph$side ph ph${side}_b ph_b
+    set other [expr {1 - $side}]
+    set nor_in [expr {$side == 0 ? $in : "${prefix}_in_b"}]
+    return [list \
+        nor nor ${prefix}_nor$side [list $nor_in ${prefix}_late$other] ${prefix}_raw$side \
+        inv small ${prefix}_dly${side}b ${prefix}_mid$side ${prefix}_late$side \
+        inv small ${prefix}_dly${side}a $ph ${prefix}_mid$side \
+        inv drive ${prefix}_drv$side $ph_b $ph \
+        inv drive ${prefix}_drv${side}b ${prefix}_raw$side $ph_b]
 }
-lappend gates \
-    inv drive rst_inv rst rstp \
+set gates {
     inv drive rst_buf rstp rstn
+    inv drive rst_inv rst rstp
+}
+foreach {prefix in ph0 ph0_b ph1 ph1_b order} {
+    flip flip phu phu_b phf phf_b {0 1}
+    swin swin phd phd_b phs phs_b {1 0}
+} {
+    lappend gates inv small ${prefix}_inv_in $in ${prefix}_in_b
+    foreach side $order {
+        lappend gates {*}[generator_half $prefix $in $side]
+    }
+}
 
-# Outputs that leave at the top edge, inputs at the bottom edge
-set outputs {phu_b phu phf_b phf phd_b phd phs_b phs rstp rstn}
+# Outputs that leave at the bottom edge once the leaf is turned over, inputs at the top edge
+set outputs {rstn rstp phu phu_b phf phf_b phs phs_b phd phd_b}
 set inputs {flip swin rst}
 
 # Column pitch, and the output wire's offset right of the drain stripe (um)
@@ -57,6 +64,27 @@ proc move_device {name dx dy} {
     set dev($name,hi) [expr {$dev($name,hi) + $dy}]
     lassign $dev($name,box) a b c d
     set dev($name,box) [list [expr {$a + $dx}] [expr {$b + $dy}] [expr {$c + $dx}] [expr {$d + $dy}]]
+}
+
+# Pack the nets between gates onto channel tracks, left to right, from each net's wire ends
+# Returns the track of each net and the number of tracks.
+proc pack_tracks {net_xs inputs} {
+    set ends {}
+    set net_track [dict create]
+    set nets [lsort -command [list apply {{net_xs a b} {
+        expr {[tcl::mathfunc::min {*}[dict get $net_xs $a]] < [tcl::mathfunc::min {*}[dict get $net_xs $b]] ? -1 : 1}
+    }} $net_xs] [dict keys $net_xs]]
+    foreach net $nets {
+        set xs [dict get $net_xs $net]
+        if {[llength $xs] < 2 && $net ni $inputs} { continue }
+        set left [tcl::mathfunc::min {*}$xs]
+        set right [tcl::mathfunc::max {*}$xs]
+        set track 0
+        while {$track < [llength $ends] && [lindex $ends $track] > $left - 0.8} { incr track }
+        if {$track == [llength $ends]} { lappend ends $right } else { lset ends $track $right }
+        dict set net_track $net $track
+    }
+    return [list $net_track [llength $ends]]
 }
 
 load fcf_flip_drive
@@ -100,7 +128,16 @@ foreach column $columns {
 set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.9}]
 set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.9}]
 set nfet_ring [list $x1 [expr {[tcl::mathfunc::min {*}$ys_n] - 0.9}] $x2 [expr {[tcl::mathfunc::max {*}$ys_n] + 0.9}]]
-set channel 2.4
+
+# Size the channel for its tracks: four fit in 2.4 um, and each more needs 0.6 um
+set net_xs [dict create]
+foreach column $columns {
+    lassign $column type name k n p input out
+    dict lappend net_xs $input [lindex [pad $n 0] 0]
+    dict lappend net_xs $out [expr {[sx $n 1] + $out_offset}]
+}
+lassign [pack_tracks $net_xs $inputs] - track_count
+set channel [expr {2.4 + max(0, $track_count - 4) * 0.6}]
 set p_bottom [expr {[lindex $nfet_ring 3] + $channel + 0.9}]
 set dy [expr {$p_bottom - [tcl::mathfunc::min {*}$ys_p]}]
 foreach column $columns {
@@ -156,27 +193,21 @@ foreach column $columns {
 set y_channel_low [expr {[tcl::mathfunc::max {*}$pads_n] + 0.6}]
 set y_risers [expr {[lindex $pfet_ring 1] - 0.4}]
 set track_pitch 0.6
-set ends {}
-set net_track [dict create]
-set nets [lsort -command {apply {{a b} {
-    global pins
-    expr {[tcl::mathfunc::min {*}[dict get $pins $a]] < [tcl::mathfunc::min {*}[dict get $pins $b]] ? -1 : 1}
-}}} [dict keys $pins]]
-foreach net $nets {
-    set xs [dict get $pins $net]
+set net_xs [dict create]
+dict for {net xs} $pins {
     if {[dict exists $stubs $net]} {
         foreach stub [dict get $stubs $net] { lappend xs [lindex $stub 0] }
     }
-    if {[llength $xs] < 2 && $net ni $inputs} { continue }
-    set left [tcl::mathfunc::min {*}$xs]
-    set right [tcl::mathfunc::max {*}$xs]
-    set track 0
-    while {$track < [llength $ends] && [lindex $ends $track] > $left - 0.8} { incr track }
-    if {$track == [llength $ends]} { lappend ends $right } else { lset ends $track $right }
+    dict set net_xs $net $xs
+}
+lassign [pack_tracks $net_xs $inputs] tracks track_count
+set net_track [dict create]
+dict for {net track} $tracks {
+    set xs [dict get $net_xs $net]
     set y [expr {$y_channel_low + $track * $track_pitch}]
     dict set net_track $net $y
     foreach x $xs { cut 1 $x $y }
-    seg metal2 $left $y $right $y
+    seg metal2 [tcl::mathfunc::min {*}$xs] $y [tcl::mathfunc::max {*}$xs] $y
     if {[dict exists $stubs $net]} {
         foreach stub [dict get $stubs $net] {
             lassign $stub xs_stub ys_stub
@@ -184,7 +215,7 @@ foreach net $nets {
         }
     }
 }
-puts "fcf_flip_drive: [llength $ends] channel tracks"
+puts "fcf_flip_drive: $track_count channel tracks"
 
 # ---------------------------------------------------------------- ports
 set y_top [expr {$y_vdd + 1.5}]
@@ -198,7 +229,7 @@ foreach net $inputs {
     pin $net metal3 [expr {$x - 0.2}] $y_bottom [expr {$x + 0.2}] [expr {$y_bottom + 0.4}] [incr index]
 }
 
-# Every output rises from the same row to the top edge, so the lines of each pair are equal
+# Every output rises from the same row to the edge, so the lines of each pair are equal
 foreach net $outputs {
     set x [dict get $drain_wire $net]
     drop $x $y_risers
@@ -207,6 +238,17 @@ foreach net $outputs {
 }
 pin vdd metal1 [expr {$x1 + 1.0}] [expr {$y_vdd - 0.115}] [expr {$x1 + 1.4}] [expr {$y_vdd + 0.115}] [incr index]
 pin vss metal1 [expr {$x1 + 1.0}] [expr {$y_vss - 0.115}] [expr {$x1 + 1.4}] [expr {$y_vss + 0.115}] [incr index]
+
+# ---------------------------------------------------------------- orientation
+# Turn the leaf upside down, so the outputs face the core's phase pins below it in the macro
+# Each device is added to the selection by name, because select area leaves out subcells drawn in this session.
+select top cell
+select area
+foreach instance [cellname list childinst fcf_flip_drive] {
+    select more cell $instance
+}
+puts "fcf_flip_drive: turning [llength [lindex [what -list] 2]] devices upside down"
+upsidedown
 
 # ---------------------------------------------------------------- output
 finish fcf_flip_drive
