@@ -31,7 +31,6 @@ xbias ibias ib_ota ib_sink vdd 0 fcf_bias
 e_mirror_gate copy_mirror_gate 0 xbias.mirror_gate 0 1
 e_cascode_gate copy_cascode_gate 0 xbias.cascode_gate 0 1
 e_reference_drain copy_reference_drain 0 xbias.reference_drain 0 1
-e_output_drain copy_output_drain 0 xbias.output_drain 0 1
 e_ibias copy_ibias 0 ibias 0 1
 e_ib_ota copy_ib_ota 0 ib_ota 0 1
 e_ib_sink copy_ib_sink 0 ib_sink 0 1
@@ -41,9 +40,8 @@ xcopy_pfet_feed copy_mirror_gate copy_ibias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=8 
 xcopy_cascode_feed copy_cascode_gate copy_ibias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcopy_cascode_bias copy_cascode_gate copy_cascode_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcopy_mirror_in copy_reference_drain copy_mirror_gate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=3 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
-xcopy_mirror_out copy_output_drain copy_mirror_gate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=3 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
+xcopy_mirror_out copy_ib_sink copy_mirror_gate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=3 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
 xcopy_cascode_in copy_mirror_gate copy_cascode_gate copy_reference_drain vdd sky130_fd_pr__pfet_01v8 w=5 l=2 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
-xcopy_cascode_out copy_ib_sink copy_cascode_gate copy_output_drain vdd sky130_fd_pr__pfet_01v8 w=5 l=2 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
 
 .control
 set num_threads=1
@@ -61,13 +59,12 @@ let pfet_feed_margin_mv = (v(xbias.mirror_gate) - abs(@m.xcopy_pfet_feed.msky130
 let cascode_feed_margin_mv = (v(xbias.cascode_gate) - abs(@m.xcopy_cascode_feed.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
 let cascode_bias_margin_mv = (v(vdd) - v(xbias.cascode_gate) - abs(@m.xcopy_cascode_bias.msky130_fd_pr__pfet_01v8[vdsat])) * 1e3
 let mirror_in_margin_mv = (v(vdd) - v(xbias.reference_drain) - abs(@m.xcopy_mirror_in.msky130_fd_pr__pfet_01v8[vdsat])) * 1e3
-let mirror_out_margin_mv = (v(vdd) - v(xbias.output_drain) - abs(@m.xcopy_mirror_out.msky130_fd_pr__pfet_01v8[vdsat])) * 1e3
+let mirror_out_margin_mv = (v(vdd) - v(ib_sink) - abs(@m.xcopy_mirror_out.msky130_fd_pr__pfet_01v8[vdsat])) * 1e3
 let cascode_in_margin_mv = (v(xbias.reference_drain) - v(xbias.mirror_gate) - abs(@m.xcopy_cascode_in.msky130_fd_pr__pfet_01v8[vdsat])) * 1e3
-let cascode_out_margin_mv = (v(xbias.output_drain) - v(ib_sink) - abs(@m.xcopy_cascode_out.msky130_fd_pr__pfet_01v8[vdsat])) * 1e3
 print reference_margin_mv ota_copy_margin_mv pfet_feed_margin_mv cascode_feed_margin_mv cascode_bias_margin_mv
-print mirror_in_margin_mv mirror_out_margin_mv cascode_in_margin_mv cascode_out_margin_mv
+print mirror_in_margin_mv mirror_out_margin_mv cascode_in_margin_mv
 let sat_margin_mv = min(min(min(reference_margin_mv, ota_copy_margin_mv), min(pfet_feed_margin_mv, cascode_feed_margin_mv)), cascode_bias_margin_mv)
-let sat_margin_mv = min(sat_margin_mv, min(min(mirror_in_margin_mv, mirror_out_margin_mv), min(cascode_in_margin_mv, cascode_out_margin_mv)))
+let sat_margin_mv = min(sat_margin_mv, min(min(mirror_in_margin_mv, mirror_out_margin_mv), cascode_in_margin_mv))
 print sat_margin_mv
 .endc
 .end

@@ -25,6 +25,10 @@ asequencer [clock_d rst_n_d trim_d dec_d load_d load_d load_d load_d load_d load
 
 * out of the logic, into the kit buffers
 ato_analog [rst_d swin_d flip_d strobe_d c3_d c2_d c1_d c0_d f3_d f2_d f1_d f0_d done_d sample_d fast_d]
-+ [rst_drive swin_drive flip_drive strobe_drive c3_drive c2_drive c1_drive c0_drive f3_drive f2_drive f1_drive f0_drive done sample fast_drive]
++ [rst_drive swin_drive flip_drive strobe_drive c3_drive c2_drive c1_drive c0_drive f3_drive f2_drive f1_drive f0_drive done sample_drive fast_drive]
 + to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
+
+* sample edge to the ADC through a kit buffer, as the control pins are driven
+Xbuf_sample sample_drive 0 0 vlogic vlogic sample sky130_fd_sc_hd__buf_2
+Cload_sample sample 0 20f

@@ -14,23 +14,25 @@ Xdummy_left vss vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16
 Xdummy_right vss vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ dummy
 
 * cascode gate bias
-Xcascode_bias cascode_gate cascode_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sized for about 0.12 V across the mirror pair
+Xcascode_bias cascode_gate cascode_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak, so the input mirror device sits about 0.25 V from its source, near the output's drain voltage at the slow corners
 
-* low-voltage cascode pfet mirror
-* The cascodes hold both mirror devices at the same drain voltage, so ib_sink stays a copy up to vdd - 0.26 V.
+* pfet mirror with a cascoded input
+* The sink's replica holds ib_sink only 0.22 V below vdd at the slow corners, too little for two
+* pfets in saturation, so the output device drives the pin alone. The input cascode holds the input
+* device's drain near that level, and the copy stays within 3% of 10 uA at every corner.
 * The mirror is one array of 10 um fingers in runs of pairs A B B A A B B A A B, one instance a run.
 Xmirror_in_1 reference_drain mirror_gate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=3 nf=2 ad=2.9 as=4.35 pd=20.58 ps=30.87 $ large area at about 0.1 V overdrive, for matching within the headroom
-Xmirror_out_1 output_drain mirror_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=3 nf=4 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ 100 um in all, as Xmirror_in
+Xmirror_out_1 ib_sink mirror_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=3 nf=4 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ 100 um in all, as Xmirror_in
 Xmirror_in_2 reference_drain mirror_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=3 nf=4 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ run of Xmirror_in_1
-Xmirror_out_2 output_drain mirror_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=3 nf=4 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ run of Xmirror_out_1
+Xmirror_out_2 ib_sink mirror_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=3 nf=4 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ run of Xmirror_out_1
 Xmirror_in_3 reference_drain mirror_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=3 nf=4 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ run of Xmirror_in_1
-Xmirror_out_3 output_drain mirror_gate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=3 nf=2 ad=2.9 as=4.35 pd=20.58 ps=30.87 $ run of Xmirror_out_1
+Xmirror_out_3 ib_sink mirror_gate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=3 nf=2 ad=2.9 as=4.35 pd=20.58 ps=30.87 $ run of Xmirror_out_1
 Xmirror_dummy_left vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=3 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ dummy
 Xmirror_dummy_right vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=3 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ dummy
 
-* Cascodes in 5 um fingers as A B B A, Xcascode_in in two halves round Xcascode_out
+* Input cascode in 5 um fingers, in two halves round a centre dummy
 Xcascode_in_left mirror_gate cascode_gate reference_drain vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ wide for a low saturation voltage, 80 um in all
-Xcascode_out ib_sink cascode_gate output_drain vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 $ matches the two halves of Xcascode_in
+Xcascode_dummy_centre vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 $ dummy, keeps the halves' surroundings alike
 Xcascode_in_right mirror_gate cascode_gate reference_drain vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ matches Xcascode_in_left
 Xcascode_dummy_left vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ dummy
 Xcascode_dummy_right vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ dummy

@@ -7,7 +7,7 @@ set mirror_dummy {10 3 1}
 set cascode_half {40 2 8}
 set cascode_whole {80 2 16}
 set cascode_dummy {5 2 1}
-set cascode_bias {2 1 1}
+set cascode_bias {1 1 1}
 
 # Drawing procedures
 source [file join [file dirname [info script]] lib draw.tcl]
@@ -39,12 +39,12 @@ mos mirror_dummy_right pfet_01v8 $mirror_dummy $x $row_m
 set pairs {a b b a a b b a a b}
 
 # ---------------------------------------------------------------- cascodes
-# A B B A: the cascode_in halves round the whole cascode_out, dummies at the ends, the bias pfet last
+# The cascode_in halves round a centre dummy, dummies at the ends, the bias pfet last
 lassign [bbox mirror] - - - m_y2
 set row_c [expr {$m_y2 + 2.4 + 2.8}]
 set x 2.0
 foreach {name size} [list cascode_dummy_left $cascode_dummy cascode_in_left $cascode_half \
-    cascode_out $cascode_whole cascode_in_right $cascode_half cascode_dummy_right $cascode_dummy \
+    cascode_dummy_centre $cascode_whole cascode_in_right $cascode_half cascode_dummy_right $cascode_dummy \
     cascode_bias $cascode_bias] {
     set x [expr {[mos $name pfet_01v8 $size $x $row_c] + 0.6}]
 }
@@ -113,7 +113,7 @@ foreach name {mirror_dummy_left mirror_dummy_right} {
 cut 1 $pr_x1 $y_vdd
 cut 1 $pr_x2 $y_vdd
 
-# Drains by pairs: A to reference_drain, B to output_drain
+# Drains by pairs: A to reference_drain, B to ib_sink
 set drains_a {}
 set drains_b {}
 foreach side $pairs k {1 3 5 7 9 11 13 15 17 19} {
@@ -141,37 +141,41 @@ set even16 {}
 for {set k 0} {$k <= 16} {incr k} {
     if {$k % 2} { lappend odd16 $k } else { lappend even16 $k }
 }
-set y_c_reference_drain [sy cascode_out 0.12]
-set y_c_output_drain [sy cascode_out 0.32]
-set y_c_mirror_gate [sy cascode_out 0.68]
-set y_ib_sink [sy cascode_out 0.88]
+set y_c_reference_drain [sy cascode_dummy_centre 0.12]
+set y_c_mirror_gate [sy cascode_dummy_centre 0.68]
+set y_ib_sink [sy cascode_dummy_centre 0.88]
 strap cascode_in_left $even8 $y_c_reference_drain $t_reference_drain
 strap cascode_in_right $even8 $y_c_reference_drain [sx cascode_in_left 8]
-strap cascode_out $even16 $y_c_output_drain $t_output_drain
 strap cascode_in_left $odd8 $y_c_mirror_gate $t_mirror_gate
 strap cascode_in_right $odd8 $y_c_mirror_gate [sx cascode_in_left 7]
-strap cascode_out $odd16 $y_ib_sink $x_port
 cut 2 $t_reference_drain $y_c_reference_drain
-cut 2 $t_output_drain $y_c_output_drain
 cut 2 $t_mirror_gate $y_c_mirror_gate
+cut 2 $t_output_drain $y_ib_sink
+seg metal2 $x_port $y_ib_sink $t_output_drain $y_ib_sink
 
-# Dummies and the bias source to the ring
-set y_c_vdd [sy cascode_out 0.5]
+# Dummies and the bias source to the ring, the centre dummy on one line across the row
+set y_c_vdd [sy cascode_dummy_centre 0.5]
 tie_dummy cascode_dummy_left $y_c_vdd
 tie_dummy cascode_dummy_right $y_c_vdd
 seg metal2 $pr_x1 $y_c_vdd [sx cascode_dummy_left 1] $y_c_vdd
+strap cascode_dummy_centre [concat $even16 $odd16] $y_c_vdd [sx cascode_dummy_left 1] [sx cascode_dummy_right 0]
 strap cascode_bias {0} $y_c_vdd [sx cascode_dummy_right 0] $pr_x2
 cut 1 $pr_x1 $y_c_vdd
 cut 1 $pr_x2 $y_c_vdd
 
-# Gates and the bias diode to cascode_gate
+# Centre dummy's gates up to the ring
 set y_cascode_pads [gate_bar cascode_in_left {0 7}]
+set x_dummy_gate [lindex [pad cascode_dummy_centre 8] 0]
+gate_bar cascode_dummy_centre {0 15}
+seg metal1 $x_dummy_gate $y_cascode_pads $x_dummy_gate $pr_y2 0.23
+
+# Gates and the bias diode to cascode_gate
 gate_bar cascode_in_right {0 7}
-seg metal1 [lindex [pad cascode_in_left 0] 0] $y_cascode_pads [lindex [pad cascode_in_right 7] 0] $y_cascode_pads 0.23
 diode cascode_bias 1
 set y_c_cascode_gate [expr {$y_cascode_pads + 0.6}]
 lassign [pad cascode_bias 0] x_bias y_bias_pad
 riser [lindex [pad cascode_in_left 0] 0] $y_cascode_pads $y_c_cascode_gate
+riser [lindex [pad cascode_in_right 0] 0] $y_cascode_pads $y_c_cascode_gate
 riser $x_bias $y_bias_pad $y_c_cascode_gate
 seg metal2 $t_cascode_gate $y_c_cascode_gate $x_bias $y_c_cascode_gate
 cut 2 $t_cascode_gate $y_c_cascode_gate
@@ -180,7 +184,7 @@ cut 2 $t_cascode_gate $y_c_cascode_gate
 trunk $t_mirror_gate $y_n_mirror_gate $y_c_mirror_gate
 trunk $t_cascode_gate $y_n_cascode_gate $y_c_cascode_gate
 trunk $t_reference_drain $y_m_reference_drain $y_c_reference_drain
-trunk $t_output_drain $y_m_output_drain $y_c_output_drain
+trunk $t_output_drain $y_m_output_drain $y_ib_sink
 
 # ---------------------------------------------------------------- ports
 set h 0.185
