@@ -17,17 +17,6 @@ Isignal 0 in PWL(0 0 1388n 0 1390n 16u 1475n 16u 1477n 0 1608n 0 1610n 16u 1695n
 .tran 0.1n 2500n 0 0.2n
 .save v(out) v(swin) v(rst) v(flip) i(Vsupply) v(vdd_src) v(sample) v(xdut.phs) v(xdut.rstn)
 
-* sample edge of frame 1 against window 2 closing and reset opening inside the core
-.meas tran sample_delay trig v(xdut.phs) val={vdd/2} fall=1 td=1440n targ v(sample) val={vdd/2} rise=1 td=1440n
-.meas tran reset_delay trig v(sample) val={vdd/2} rise=1 td=1440n targ v(xdut.rstn) val={vdd/2} rise=1 td=1440n
-.meas tran sample_after_window2_ns param='sample_delay*1e9'
-.meas tran rst_after_sample_ns param='reset_delay*1e9'
-
-* output at the sample edge of frame 2 against its value at the end of the hold
-.meas tran out_at_sample find v(out) when v(sample)={vdd/2} rise=1 td=1700n
-.meas tran out_held find v(out) at=2074n
-.meas tran sample_error_mv param='abs(out_at_sample - out_held)*1000'
-
 .control
 echo "frame: trim at the sensor current, then three frames, the last with two phases held"
 run
@@ -37,6 +26,22 @@ meas tran supply_current avg i(Vsupply) from=1065n to=1505n
 meas tran supply_volts avg v(vdd_src) from=1065n to=1505n
 let power_mw = -supply_current * supply_volts * 1000
 echo "power_mw = $&power_mw"
+
+* sample edge of frame 1 against window 2 closing and the reset gate opening inside the core
+meas tran supply_top max v(vdd_src) from=1400n to=1500n
+let half = supply_top / 2
+meas tran sample_delay trig v(xdut.phs) val=$&half fall=1 td=1440n targ v(sample) val=$&half rise=1 td=1440n
+meas tran reset_delay trig v(sample) val=$&half rise=1 td=1440n targ v(xdut.rstn) val=$&half rise=1 td=1440n
+let sample_after_window2_ns = sample_delay * 1e9
+let rst_after_sample_ns = reset_delay * 1e9
+echo "sample_after_window2_ns = $&sample_after_window2_ns"
+echo "rst_after_sample_ns = $&rst_after_sample_ns"
+
+* output at the sample edge of frame 2 against its value at the end of the hold
+meas tran out_at_sample find v(out) when v(sample)=$&half rise=1 td=1700n
+meas tran out_held find v(out) at=2074n
+let sample_error_mv = abs(out_at_sample - out_held) * 1000
+echo "sample_error_mv = $&sample_error_mv"
 
 * frame outputs at the sample edge
 meas tran out_empty find v(out) at=1275n
