@@ -6,12 +6,12 @@
 Xota vref inn out ib vdd vss fcf_ota
 
 * feedback capacitor, top plate (c0) on the plate that flips from out to sum
-Xcf top bot sky130_fd_pr__cap_mim_m3_1 w=21.37 l=21.37 $ 0.93 pF, which the compensation MIM and the wiring from out and the top plate to sum bring to 1.00 pF at tt
+Xcf top bot sky130_fd_pr__cap_mim_m3_1 w=21.30 l=21.30 $ 0.92 pF, which the compensation MIM and the wiring from out and the top plate to sum bring to 1.00 pF at tt on the extraction
 
 * top plate compensation
 * At the flip the top plate's parasitic carries its charge into sum. A fixed capacitor of half that
 * parasitic from out to sum returns the same charge, so a constant residual cancels at every corner.
-Xcompensation sum out sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35 $ about 13 fF, half the drawn top plate's parasitic
+Xcompensation sum out sky130_fd_pr__cap_mim_m3_1 w=3.70 l=3.70 $ about 30 fF, half the drawn top plate's parasitic with the metal5 shield over it
 
 * unflipped: top to out, bottom to sum
 Xtop_out top out phu phu_b vdd vss core_tg_top

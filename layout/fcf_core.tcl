@@ -11,8 +11,8 @@ set switch(steer_n)  {0.65 0.15 1}
 set switch(steer_p)  {2 0.15 1}
 
 # Feedback and compensation capacitor sides (um)
-set cf_side 21.37
-set compensation_side 2.35
+set cf_side 21.30
+set compensation_side 3.70
 
 # OTA sizes: total width, length, fingers (um), as in the OTA schematic
 set ota(reference)      {6 1 2}
@@ -40,9 +40,11 @@ load fcf_core
 box values 0 0 0 0
 
 # ---------------------------------------------------------------- OTA
-# Power rails
+# Power rails and the bottom edge, which lies below the vss rail to make room for the inn run
 set vss_y 0.4
 set vdd_y 60.8
+set bottom_edge -2.0
+set y_bottom_pin [expr {$bottom_edge + 0.2}]
 
 # Nfet rows: tail and bias (row 3), pairs (row 2), cascodes and driver (row 1)
 set row3 2.6
@@ -170,8 +172,8 @@ riser $x_b $y_pad $y_b
 seg metal2 $x_b $y_b $t_inn $y_b
 cut 2 $t_vref $y_a
 cut 2 $t_inn $y_b
-trunk $t_vref 0.0 $y_a
-trunk $t_inn 0.0 $y_b
+trunk $t_vref $y_bottom_pin $y_a
+trunk $t_inn -0.6 $y_b
 trunk $t_tail $y_tail $y_in_tail
 
 # Folding mirror: stripes first_source vss mirror_source vss first_source
@@ -482,7 +484,7 @@ to_bottom_plate $x_c $y_plate_bottom
 
 # Plate trunks: out on the OTA side, sum on the far side
 trunk $t_core_out $y_side_bottom $y_load_out
-trunk $t_sum $y_side_bottom $y_side_top
+trunk $t_sum $y_bottom_pin $y_side_top
 
 # Reset switch left of Cf
 mos reset_n nfet_01v8 $switch(reset_n) 72.4 $cy
@@ -554,8 +556,8 @@ cut 2 $t_isig $cy
 seg metal2 [sx steer_dump_n 1] $y_low $t_vdump $y_low
 strap steer_dump_p {1} $y_low [sx steer_dump_n 1]
 cut 2 $t_vdump $y_low
-trunk $t_isig 0.0 $cy
-trunk $t_vdump 0.0 $y_low
+trunk $t_isig $y_bottom_pin $cy
+trunk $t_vdump $y_bottom_pin $y_low
 set y_vdd [expr {$y1 + 0.9}]
 set y_vss [expr {$y1 + 0.3}]
 foreach x [list [lindex $ring_steer_sum 0] [lindex $ring_steer_sum 2] [lindex $ring_steer_dump 0] [lindex $ring_steer_dump 2]] {
@@ -597,6 +599,7 @@ lassign [dict get $shapes bbox] bx1 by1 bx2 by2
 set comp_x [expr {107.6 - $bx1}]
 set comp_y 37.0
 place_origin compensation $shapes $comp_x $comp_y
+set comp_box [list [expr {$comp_x + $bx1}] [expr {$comp_y + $by1}] [expr {$comp_x + $bx2}] [expr {$comp_y + $by2}]]
 lassign [lindex [dict get $shapes mimcapcontact] 0] px1 py1 px2 py2
 seg metal4 [expr {$comp_x + $px1 + 0.3}] $comp_y $t_sum $comp_y 0.4
 cut 3 $t_sum $comp_y
@@ -607,6 +610,86 @@ cut 2 $t_core_out $y_out_line
 seg metal2 $t_core_out $y_out_line $x_comp_out $y_out_line
 cut 2 $x_comp_out $y_out_line
 trunk $x_comp_out $comp_y $y_out_line
+
+# ---------------------------------------------------------------- edge pins
+# inn and sum side by side on the bottom edge, vss guard lines on both sides
+set x_inn [expr {$t_sum - 0.8}]
+set x_guard_left [expr {$t_sum - 1.6}]
+set x_guard_right [expr {$t_sum + 0.8}]
+set y_inn_run -0.6
+set y_guard_run -1.4
+
+# Run inn under the vss rail from the input pair to its pin
+cut 2 $t_inn $y_inn_run
+seg metal2 $t_inn $y_inn_run $x_inn $y_inn_run
+cut 2 $x_inn $y_inn_run
+trunk $x_inn $y_bottom_pin $y_inn_run
+
+# Guard the run on metal2 from below and along the vss rail above, which the phase lines pass over
+seg metal2 0.4 $y_guard_run $x_guard_right $y_guard_run
+seg metal1 0.4 $vss_y 0.4 $y_guard_run 0.23
+cut 1 0.4 $y_guard_run
+seg metal2 0.4 $vss_y $x_guard_right $vss_y
+for {set x 0.4} {$x < $x_guard_right} {set x [expr {$x + 10.0}]} {
+    cut 1 $x $vss_y
+}
+
+# Guard lines beside the two pins, from the vss rail to the edge
+foreach x [list $x_guard_left $x_guard_right] {
+    trunk $x $y_bottom_pin $vss_y
+    drop $x $vss_y
+    cut 2 $x $y_guard_run
+}
+
+# Carry out to the left edge on metal4
+set y_out_pin 31.8
+cut 3 $t_out $y_out_pin
+seg metal4 0.2 $y_out_pin $t_out $y_out_pin 0.4
+
+# Carry ib to the left edge on metal2
+set y_ib_pin 54.5
+cut 1 $x_ib $y_ib_pin
+seg metal2 0.2 $y_ib_pin $x_ib $y_ib_pin
+
+# ---------------------------------------------------------------- shield
+# Metal5 on vss over Cf, the sum trunk and its pin, and the compensation MIM with its out feed.
+# The lower part stops short of the isig trunk to keep isig light.
+set shield_left [expr {$cf_left - 1.0}]
+set shield_right [expr {$x_guard_right + 1.0}]
+set shield_bottom $y_bottom_pin
+set shield_top [expr {$y_side_top + 1.2}]
+set shield_step [expr {[lindex $comp_box 1] - 1.0}]
+set shield [list \
+    [list $shield_left $shield_bottom $shield_right $shield_top] \
+    [list $shield_right $shield_step [expr {$x_comp_out + 1.0}] $shield_top]]
+foreach box $shield {
+    rect metal5 {*}$box
+}
+
+# Block fill on metal3 to metal5 under the shield, in a cell of its own
+# An obstruction layer painted in this cell would erase the metal under it. The generic fillblock
+# type also blocks metal1 and metal2, which Magic's DRC then reads as wide metal beside every via1.
+set fill_block fcf_core_fill_block
+load $fill_block
+foreach layer {obsm3 obsm4 obsm5} {
+    tech unlock $layer
+    foreach box $shield {
+        rect $layer {*}$box
+    }
+}
+save $fill_block
+load fcf_core
+box values 0 0 0 0
+getcell $fill_block child 0 0 parent 0 0
+
+# Tie the shield to the vss rail through via stacks along its lower edge
+for {set x [expr {$shield_left + 2.0}]} {$x < $shield_right - 1.0} {set x [expr {$x + 6.0}]} {
+    if {abs($x - $t_sum) < 2.5} { continue }
+    drop $x $vss_y
+    cut 3 $x $vss_y
+    seg metal3 [expr {$x - 0.3}] $vss_y [expr {$x + 0.3}] $vss_y 0.4
+    rect via4 [expr {$x - 0.59}] [expr {$vss_y - 0.59}] [expr {$x + 0.59}] [expr {$vss_y + 0.59}]
+}
 
 # ---------------------------------------------------------------- Miller compensation
 set shapes [generate sky130_fd_pr__cap_mim_m3_1 miller w [lindex $ota(miller) 0] l [lindex $ota(miller) 1]]
@@ -649,13 +732,13 @@ seg metal3 [expr {$miller_right - 0.5}] 30.0 $t_core_out 30.0 0.4
 
 # ---------------------------------------------------------------- ports
 pins_at [list \
-    isig metal3 $t_isig 0.2 \
-    vdump metal3 $t_vdump 0.2 \
-    vref metal3 $t_vref 0.2 \
-    inn metal3 $t_inn 0.2 \
-    sum metal3 $t_sum $cy \
-    out metal3 $t_core_out 35.0 \
-    ib metal1 $x_ib 56.0 \
+    isig metal3 $t_isig $y_bottom_pin \
+    vdump metal3 $t_vdump $y_bottom_pin \
+    vref metal3 $t_vref $y_bottom_pin \
+    inn metal3 $x_inn $y_bottom_pin \
+    sum metal3 $t_sum $y_bottom_pin \
+    out metal4 0.2 $y_out_pin \
+    ib metal2 0.2 $y_ib_pin \
     phu metal3 $t_phase(phu) [expr {$top_edge - 0.2}] \
     phu_b metal3 $t_phase(phu_b) [expr {$top_edge - 0.2}] \
     phf metal3 $t_phase(phf) [expr {$top_edge - 0.2}] \
