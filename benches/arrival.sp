@@ -23,6 +23,7 @@ Isignal 0 in PWL(0 0
 .save v(out)
 
 .control
+set num_threads=1
 echo "arrival: full-scale steps at 20 uA of sensor bias, arriving later each frame"
 run
 

@@ -21,6 +21,7 @@ Xdrive rst swin flip phu phu_b phf phf_b rstn rstp phs phs_b phd phd_b vdd 0 fcf
 Xdut isig vdump vref sum sum out vdd phu phu_b phf phf_b rstn rstp phs phs_b phd phd_b vdd 0 fcf_core
 
 .control
+set num_threads=1
 op
 let path_current = i(Vsum)
 let r_out_bot = (v(out) - v(xdut.bot)) / path_current

@@ -18,6 +18,7 @@ Isignal 0 in PWL(0 0 1388n 0 1390n 16u 1475n 16u 1477n 0 1608n 0 1610n 16u 1695n
 .save v(out) v(swin) v(rst) v(flip) i(Vsupply) v(vdd_src) v(sample) v(xdut.phs) v(xdut.rstn)
 
 .control
+set num_threads=1
 echo "frame: trim at the sensor current, then three frames, the last with two phases held"
 run
 

@@ -14,6 +14,7 @@ Bsignal 0 in I = 2u * max(floor(time / 220n) - 1, 0) * v(sig_window)
 .save v(out)
 
 .control
+set num_threads=1
 echo "inl: ten frames from 0 to 0.8 pC"
 run
 

@@ -14,6 +14,7 @@ Vprobe sum inn dc 0 ac 1
 Iprobe 0 sum dc 0 ac 0
 
 .control
+set num_threads=1
 * integrating configuration
 op
 let out_op = v(out)

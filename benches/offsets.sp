@@ -22,6 +22,7 @@ Vstrobe_drive strobe_drive 0 PULSE(0 {vdd} 735n 0.1n 0.1n 4.9n 10n)
 .save v(out) v(dec) v(strobe) v(vref) i(Vdump_src)
 
 .control
+set num_threads=1
 echo "offsets: rest level of a frame without charge, then the comparator against a slow ramp"
 
 * cancel the code's current as in the residual bench

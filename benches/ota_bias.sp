@@ -23,6 +23,7 @@ cload out 0 0.52p
 vreplica ib_sink 0 1.2
 
 .control
+set num_threads=1
 * report the operating point with the replica input at 1.2 V
 op
 let ib_ota_ua = i(vota_meter) * 1e6

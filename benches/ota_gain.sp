@@ -29,6 +29,7 @@ cservo servo 0 1
 vtest inn servo dc 0 ac 1
 
 .control
+set num_threads=1
 compose targets values 0.20 0.22 0.25 0.30 0.35 0.40 0.50 0.60 0.70 0.80 0.90 1.00 1.10 1.15 1.20 1.25 1.31 1.35
 let count = length(targets)
 let outputs = vector(count)

@@ -45,6 +45,7 @@ vprobe_reset inn_reset sum_reset dc 0 ac 0
 iprobe_reset 0 inn_reset dc 0 ac 0
 
 .control
+set num_threads=1
 set units=degrees
 
 * print the operating point

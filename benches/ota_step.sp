@@ -33,6 +33,7 @@ istep_down 0 inn pulse(0 400u 800n 0.5n 0.5n 1.5n 10u)
 .tran 0.02n 1200n 0 0.05n
 
 .control
+set num_threads=1
 run
 
 * find the settled levels at the end of each hold

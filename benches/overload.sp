@@ -15,6 +15,7 @@ Bsignal 0 in I = v(sig_window) * (16u * (time > 220n) * (time < 440n) + 32u * (t
 .save v(out)
 
 .control
+set num_threads=1
 echo "overload: a frame of twice full scale between full-scale frames"
 run
 

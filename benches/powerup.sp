@@ -15,6 +15,7 @@ Vrun run 0 PWL(0 {vdd} 10240n {vdd} 10240.2n 0)
 .save v(xdut.xsink.cascode_gate) v(xdut.ib_sink) i(Vdump_src) v(c0) v(c1) v(c2) v(c3) v(f0) v(f1) v(f2) v(f3) v(done)
 
 .control
+set num_threads=1
 echo "powerup: supply ramp, reset released 8 us after it, trim, then 1 us of dumping"
 alterparam powerup = 1
 alterparam reset_release = 9u

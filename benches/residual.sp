@@ -14,6 +14,7 @@ Iresidual 0 in PWL(0 0 230n 0 232n 3u 450n 3u 452n 0 670n 0 672n -3u)
 .save v(out) i(Vdump_src)
 
 .control
+set num_threads=1
 * cancel the code's current: at the operating point the input is dumped, so the dump current is
 * the residual. A second pass takes out the sink's response to the smaller VDUMP drop.
 op

@@ -21,6 +21,7 @@ Isignal 0 in PWL(0 0 105n 0 107n 16u 193n 16u 195n 0 325n 0 327n 16u 413n 16u 41
 .save v(out)
 
 .control
+set num_threads=1
 echo "step: full-scale frame, then settle and reset held 400 ns"
 run
 

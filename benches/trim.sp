@@ -14,6 +14,7 @@ Vrun run 0 PWL(0 {vdd} 1242n {vdd} 1242.2n 0)
 .save v(xdut.sum) i(Vdump_src) v(c0) v(c1) v(c2) v(c3) v(f0) v(f1) v(f2) v(f3) v(done)
 
 .control
+set num_threads=1
 echo "trim: search at the sensor current, then 1 us of dumping"
 run
 

@@ -14,6 +14,7 @@ Vrun run 0 {vdd}
 .save v(xdut.isig) v(xdut.sum) v(vdd) v(swin)
 
 .control
+set num_threads=1
 echo "untrimmed: three frames at 110 uA with no trim and no code load"
 alterparam trim_request = 0
 reset

@@ -58,10 +58,11 @@ Rdc out sum 10Meg
 Vprobe sum inn dc 0 ac 1
 
 * Cf probe: the same MIM as the flip network's
-Xcf_probe cf_probe 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+Xcf_probe cf_probe 0 sky130_fd_pr__cap_mim_m3_1 w=21.30 l=21.30
 Vcf_probe cf_probe 0 dc 0 ac 1
 
 .control
+set num_threads=1
 op
 let dumped = i(Vdump_src)
 let trimmed = {SENSOR} - dumped

@@ -27,6 +27,7 @@ Vfast_drive fast_drive 0 0
 {sources}
 
 .control
+set num_threads=1
 {temperatures}
 .endc
 .end
