@@ -5,7 +5,8 @@ The plan was reviewed before any design work, by reviewers who had only the requ
 They worked concrete cases through it and reported the faults below, each with the case that fails.
 A second reading of the plan added the last two rows. Each fix is in the design, and each row names the
 bench or run that now covers it. Rows 17 to 21 came from the review of the model, the logic bench and the
-planted faults, and rows 22 and 23 from the review of the drawn core.
+planted faults, rows 22 and 23 from the review of the drawn core, and rows 24 to 34 from the review of the
+drawn leaves before they are assembled into one macro.
 
 .. list-table::
    :header-rows: 1
@@ -202,3 +203,105 @@ planted faults, and rows 22 and 23 from the review of the drawn core.
        Every other drawn leaf's schematic follows its drawing in the same way
      - LVS of fcf_core in ``signoff run signoff/fcf_core.toml`` now matches 55 devices (38
        before), and each leaf's LVS in its own configuration
+
+   * - 24
+     - fcf_cascode's substrate guard ring had no contact to metal1 and the leaf had no ``vss`` port.
+       The extraction coupled ``in`` by 14.5 fF to an untied substrate node, and the ring protected
+       nothing against latch-up
+     - High
+     - The ring is strapped to metal1 on all four sides and brought out as the ``vss`` port, tied in
+       fcf_channel, in the schematic and in every bench that composes the leaves
+     - LVS of fcf_cascode with its ``vss`` port in ``signoff run signoff/fcf_cascode.toml``. The
+       extracted netlist has no untied substrate node: ``in`` couples to ``vss`` by 13 fF
+   * - 25
+     - Nothing was drawn above Cf. 9 fF more on the top plate's net at ff_hot gave a residual error of
+       2.3 mV and 30 fF gave 6.4 mV, and a chip's metal5 grid or fill over Cf adds that much
+     - High
+     - A metal5 shield on ``vss`` over Cf, the compensation MIM and the ``sum`` trunk, with fill
+       blocked on metal3 to metal5 over it. It adds 35 fF to the top plate's net, so the compensation
+       MIM grew from 2.35 to 3.70 um square and Cf shrank from 21.37 to 21.30 um square, in the
+       schematic and the layout script together
+     - ``residual`` at every corner and ``gain_tt`` at tt, in the same CI run, with the shield drawn
+   * - 26
+     - Every generated device cell was named after its instance alone: ``device_mirror`` was a 200/3
+       pfet in fcf_bias and a 12/1 nfet in fcf_core, so a macro that reads both leaves keeps the first
+       and one leaf carries the other's devices
+     - High
+     - Each generated device cell carries its leaf's name (``fcf_bias_mirror``). The macro script
+       that fails on a cell that already existed, and its own make target after the leaves, come with
+       the macro
+     - ``make layout`` draws the six leaves, and no cell name appears in two of their GDS files. Closed
+       by the macro's LVS and its make target, once the macro is drawn
+   * - 27
+     - ``inn`` and ``sum`` were at least 100 um apart on the core and joined by an ideal node in
+       fcf_channel, and the ``sum`` trunk ran 1.6 um from Cf's flipping bottom plate for 22 um with no
+       shield
+     - Medium
+     - ``inn`` and ``sum`` are pins 0.8 um apart on the core's bottom edge, with ``vss`` guard lines on
+       both sides. ``inn`` runs to them on metal2 between ``vss`` lines. fcf_channel carries 3 fF for the
+       strap until the macro is drawn
+     - Extraction of fcf_core, ``loop`` and ``phase_margin`` at every corner
+   * - 28
+     - No run had the bump pad or its route on ``in``. At ss_hot 10 fF more took the cascode's input
+       time constant from 3.97 to 4.005 ns, past its 4.0 ns row
+     - Medium
+     - The 20 um bump pad on metal5 is drawn over the cascode's own n-well and is the ``in`` pin. The
+       cascode is now 84/0.18 in 24 fingers with short contacts and a well just large enough, which
+       wins back more than the pad and 3 fF of route cost. A gain-boosted common gate was not needed
+     - ``cascode_tau`` at every corner with the pad extracted and 3 fF of route in the bench
+   * - 29
+     - ``gain_tt`` read the swing from the reset level, where Cf is shorted, to full scale. The transfer
+       from a frame without charge to a full-scale frame, both at ``sample``, was 0.8054 V at tt,
+       because the rest level sits 5 mV above the reset level
+     - Medium
+     - The row reads ``span_v`` of the ``inl`` bench, out at ``sample`` of the 0 pC frame minus that of
+       the 0.8 pC frame, and Cf is sized on it
+     - ``gain_tt`` on the ``inl`` bench at tt
+   * - 30
+     - ``sample_edge`` and ``reset_after_sample`` were measured in a bench with no analog cell, so they
+       counted logic cycles. Window 2 closes where ``phs`` falls inside fcf_flip_drive, 0.35 ns after
+       the ``swin`` pin at ss_cold
+     - Medium
+     - Both rows are measured in the ``frame`` bench, the whole channel with its logic, from ``phs``
+       falling at the core to the ``sample`` edge and from that edge to ``rstn`` rising at the core.
+       ``sample`` reaches the ADC through a kit buffer, as the control pins do. The output at the
+       ``sample`` edge is held against its value after 400 ns in a row of its own
+     - ``sample_edge``, ``reset_after_sample`` and ``sample_settled`` at every corner
+   * - 31
+     - At ss_cold the sink's bias pin sat 0.222 V below vdd, and the output cascode of fcf_bias had
+       15 mV above saturation. The bias bench held the pin at 1.3 V, so no bench saw it. At ss_hot the
+       output cascode was in triode
+     - Medium
+     - The output pfet of the mirror drives ``ib_sink`` alone. The input cascode stays and its gate
+       bias sets the input device's drain about 0.25 V below vdd, near the pin's own level, so the
+       copy stays within 3% of 10 uA
+     - ``bias_mirror`` loads the pin with the extracted sink at every corner and prints each device's
+       margin above saturation, read from copies driven at the inner nets. Own row
+       ``bias_saturation_margin``, at least 50 mV
+   * - 32
+     - With fcf_channel drawn and listed, model and trim_temp would build their decks from
+       netlist/fcf_channel.spice as well, and ngspice keeps the first of two subcircuits with one name
+       without a word. loop and noise compose the leaves to break the loop at ``inn``
+     - Medium
+     - Comes with the macro: model and trim_temp name fcf_channel and take it from the sign-off
+       command alone, and loop and noise stay on the leaves' extractions
+     - Closed by the macro's CI run, whose decks hold one fcf_channel
+   * - 33
+     - The leaves' pins did not face their neighbours: the sink's ``isig`` was 20 um inside its edge,
+       the core's ``out`` 26.7 um inside, and fcf_flip_drive's outputs came in another order than the
+       core's phase pins
+     - Medium
+     - The sink's ``isig`` and codes are on its top edge, which faces the core. The core's ``out`` is
+       on its left edge. fcf_flip_drive's outputs are on its bottom edge in the core's order (rstn,
+       rstp, phu, phu_b, phf, phf_b, phs, phs_b, phd, phd_b)
+     - Each leaf's LVS in its own configuration. The wire lengths are checked in the macro
+   * - 34
+     - After a reset with neither a trim nor a code load, fcf_ctrl ran frames with both codes at 0. At
+       110 uA every window pushed 5.5 pC into the filter and ``isig`` rose 0.77 V above vdd at ss_cold,
+       where the steering pfets' junctions conduct into the vdd well
+     - High
+     - fcf_ctrl opens no window until a trim has finished or codes have been loaded. Until then its
+       frames keep the input on ``vdump``
+     - ``logic`` fails 4 of its idle frames on the former logic. Own row ``untrimmed_input``: three
+       untrimmed frames at 110 uA at every corner keep ``isig`` and ``sum`` below vdd + 0.3 V (0.45 V
+       of margin at ss_cold, against -0.47 V with the former logic)

@@ -54,6 +54,35 @@ Each entry is a failure met while the design and its benches were built, with it
 | The cascode's input time constant read 4.002 ns at ss_hot against the cascode_tau row's 4.0 ns | Full-length first metal on the `in` and `isig` stripes coupled them by 16 fF | First metal on the `in` stripes over their lower 30% and on `isig` over their upper 30%, 8 fF, 3.97 ns at ss_hot |
 | The bias cell's first LVS failed | The right-hand straps of two split mirror devices were single vias, not joined to the left halves | Each strap runs on to the left half's stripe |
 
+## Leaves made ready for the macro
+
+Cascode sizes were tried on the schematic with the extraction's wire capacitances added, unless a row says extracted.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The 96/0.18 cascode in 8 fingers read 4.002 ns at ss_hot with the bump pad and 3 fF of route | The pad and route add about 3.5 ps per fF, and the row had 30 ps of margin | Narrower, shorter fingers (below) |
+| 120/0.18, 144/0.18, 160/0.18 and 200/0.18 read 4.08, 4.16, 4.22 and 4.35 ns at ss_hot | At 20 uA the pfet is near weak inversion, so a wider device adds gate capacitance on `in` faster than gm | 84/0.18 in 24 fingers of 3.5 um, 3.91 ns at ss_hot, extracted |
+| 96/0.2 read 4.005 ns at ss_hot, and `in` reached 1.835 V at ss_cold and 126 uA | A longer gate raises the source voltage above the 1.8 V that `in` may reach | Length kept at 0.18 um |
+| 96/0.15 and 72/0.15 met the time constant, but added 108 and 104 fF to `isig` at ss_hot and over 200 fF at ff_hot | Minimum length halves the cascode's gm ro, so more of the sensor's capacitance shows at `isig` | Length kept at 0.18 um |
+| 60/0.18 to 72/0.18 met the time constant but put `in` at 1.808 to 1.820 V at ss_cold and 126 uA | Too narrow a device needs too much gate overdrive at the top of the current range | Widened to 84 um |
+| 90/0.185 failed LVS, 0.185 against 0.19 um | The kit's pfet generator rounds the length to 0.19 um | Length kept at 0.18 um |
+| 78/0.18 in 26 fingers met the time constant (3.900 ns at ss_hot, extracted) but added 103.5 fF to `isig` at ff_hot | Fewer fingers of the same width, with longer stripes, coupled `isig` to `in` more | 84/0.18 in 24 fingers |
+| The cascode's short contacts shorted `in` to `isig`, which LVS caught | The straps were placed from the shortened contacts' extent | Straps placed from the full stripe length |
+| The cascode's first via stack to the pad failed metal3 area and via3 enclosure in both DRC decks | The landings were bare vias | The shared `lift` procedure, with its metal3 landing |
+| The core's shield via stacks failed metal3 area and via3 enclosure in both DRC decks | Bare via landings | A metal3 patch on each stack |
+| `fillblock` painted in the core script wrote nothing to the GDS | The kit locks that layer | `tech unlock fillblock` before painting |
+| `fillblock` over the whole shield gave 19 metal1 spacing and 144 via1 enclosure errors in Magic, none in KLayout | Magic's rules read the generic fill block back as wide metal1 and metal2 | Fill blocked on metal3 to metal5 alone, which covers the layers that couple to the plates |
+| `obsm3` to `obsm5` painted in the core cell erased the metal3 and metal4 beneath them | Magic treats them as paint on the metal planes | Drawn in a child cell of their own |
+| The first retune of the core (Cf 21.18 um, compensation MIM 3.70 um) read a transfer of 0.80878 V at tt, over the 0.808 V row | The shield also takes about 5 fF of the extracted coupling between Cf's plates, so Cf had to shrink less than the compensation MIM grew | Cf 21.30 um, 0.80078 V |
+| Flipping the sink upside down in its script moved the paint but not the subcells drawn in the same session, and LVS found 413 nets | `select area` does not take the subcells just placed | Every instance added to the selection by name |
+| fcf_flip_drive's outputs in the core's order shorted phu to phu_b and phs to phs_b | The new order needs seven routing tracks, and the channel had room for four | The channel height follows the track count, 0.6 um a track beyond four |
+| The bias mirror's copies first drawn at the schematic's instance widths read other vdsat values than the drawn fingers | The kit's model bin follows an instance's total width | One-finger copies |
+| fcf_bias's output cascode had -25 mV above saturation at ss_hot and 16 mV at ss_cold, with the sink's replica on its pin | The replica holds `ib_sink` 0.22 to 0.23 V below vdd at the slow corners, and two stacked pfets need about 0.21 V before any margin. Mirror and cascode pfets up to 800 um wide gave at most 54 mV on the schematic | The output pfet drives the pin alone, and a weaker cascode bias (1/1) sets the input device's drain near the pin's level. At least 82 mV on the extraction, and the copy within 3% of 10 uA |
+| Dropping the output cascode with the old cascode bias left the input device 27 to 46 mV above saturation and the copy 5.6% high at ff_cold | The input device sat 0.12 V from its source while the output sat 0.2 to 0.6 V | The cascode bias pfet weakened from 2/1 to 1/1 |
+| The sample edge came 39.57 ns after `phs` fell at tt, 0.07 ns inside the row's 39.5 ns, and less at ss_cold | `sample` came from the logic's bridge without the kit buffer that delays `swin` on its way to the core | `sample` reaches the ADC through a kit buffer, as the control pins do. 39.63 ns at ss_cold |
+| The frame bench's sample measures printed `failed` after their figures | A `.meas` on the netlist runs twice in a run from a control block, and the second pass failed | The measures are in the control block |
+| The channel decks took twice their wall-clock time in CPU time | They did not set `num_threads=1`, so ngspice loaded the devices on every core without running faster | Every deck sets one thread |
+
 ## Comparator and logic
 
 | Failure | Cause | Fix |
