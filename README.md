@@ -17,41 +17,45 @@ alpen-flip is the readout front end of one pixel of an X-ray camera chip, a hard
 
 ## Results
 
-Every figure below comes from `signoff run signoff/fcf.toml` in the CI run of 20 Dec 2026 on a clean clone, at the five corners tt, ss_hot, ss_cold, ff_hot and ff_cold, and at the typical corner with ten fixed mismatch seeds where the row says so. Every analog leaf (fcf_core, fcf_sink, fcf_comparator, fcf_cascode, fcf_bias and fcf_flip_drive) is simulated from its layout, extracted by Magic with capacitance only. The kit buffers that drive the control pins belong to the benches and come from the kit's SPICE netlist. The figure given is the worst over the row's runs. The run ends in SIGNOFF PASS, and signoff/pending is empty.
+Every figure below comes from `signoff run signoff/fcf.toml` in the CI run of 20 Dec 2026 on a clean clone, at the five corners tt, ss_hot, ss_cold, ff_hot and ff_cold, and at the typical corner with ten fixed mismatch seeds where the row says so. Every analog leaf (fcf_core, fcf_sink, fcf_comparator, fcf_cascode, fcf_bias and fcf_flip_drive) is simulated from its layout, extracted by Magic with capacitance only, and netlist/fcf_channel.spice joins them with estimated loads for the wires between them (below). The kit buffers that drive the control pins belong to the benches and come from the kit's SPICE netlist, which is why the command's table says "on the schematic". The figure given is the worst over the row's runs. The run ends in SIGNOFF PASS, and signoff/pending is empty.
 
 | Row | Figure | Limit | Worst at | Source | Bench |
 |---|---|---|---|---|---|
-| function_tt | 16.9 ns | at most 40 ns | tt | extracted leaves, with the logic | frame |
-| function | 19.8 ns | at most 40 ns | ss_cold | extracted leaves, with the logic | frame |
-| inl | 0.106% | at most 0.5% | ss_cold | extracted leaves | inl |
-| residual | 1.87 mV | at most 6 mV | ff_hot | extracted leaves | residual |
-| settle | 19.3 ns | at most 40 ns | ss_cold | extracted leaves | step |
-| phase_margin | 81.3 deg | at least 55 deg | ff_hot | extracted leaves | loop |
-| noise | 1.08 mV rms | at most 1.5 mV rms | ff_hot, 85 C | extracted leaves, an estimate from .noise | noise |
+| function_tt | 16.1 ns | at most 40 ns | tt | extracted leaves, with the logic | frame |
+| function | 18.7 ns | at most 40 ns | ss_hot | extracted leaves, with the logic | frame |
+| inl | 0.105% | at most 0.5% | ss_cold | extracted leaves | inl |
+| residual | 2.68 mV | at most 6 mV | ss_hot | extracted leaves | residual |
+| settle | 18.2 ns | at most 40 ns | ss_hot | extracted leaves | step |
+| phase_margin | 79.7 deg | at least 55 deg | ff_cold | extracted leaves | loop |
+| noise | 1.07 mV rms | at most 1.5 mV rms | ff_hot, 85 C | extracted leaves, an estimate from .noise | noise |
 | power | 1.02 mW | at most 3 mW | tt | extracted leaves | frame |
-| trim | 0.55 uA | at most 1.0 uA | ff_cold, 110 uA | extracted leaves, with the logic | trim |
-| trim_mismatch | 0.64 uA | at most 1.0 uA | tt, 20 uA, seed 9 | extracted leaves, 30 runs | trim |
-| trim_temperature (stretch) | 0.98 uA | at most 3 uA | ss_hot | extracted leaves | trim_temp |
-| model | 0.24 mV | at most 4 mV | ss_hot | model against extracted leaves | model |
+| trim | 0.52 uA | at most 1.0 uA | ss_cold, 65 uA | extracted leaves, with the logic | trim |
+| trim_mismatch | 0.60 uA | at most 1.0 uA | tt, 65 uA, seed 7 | extracted leaves, 30 runs | trim |
+| trim_temperature (stretch) | 0.52 uA | at most 3 uA | ss_hot | extracted leaves | trim_temp |
+| model | 0.71 mV | at most 4 mV | ff_hot | model against extracted leaves | model |
 | logic_bench | 0 failures of 243 cases | 0 | | RTL in Icarus around the model | logic |
 | logic_reset | 0 unknown outputs | 0 | | RTL in Icarus | logic_reset |
 | flow_violations | 0 | 0 | | routed fcf_ctrl, sky130hd | flow |
-| flow_setup | 5.47 ns | at least 0 | slow corner | routed fcf_ctrl, 5% derate | flow |
-| flow_hold | 0.106 ns | at least 0 | fast corner | routed fcf_ctrl, 5% derate | flow |
-| gain_tt (own) | 0.8004 V | 0.792 to 0.808 V | tt | extracted leaves | step |
-| powerup (own) | 0.44 uA | at most 1.0 uA | ff_cold | extracted leaves, with the logic | powerup |
+| flow_setup | 5.46 ns | at least 0 | slow corner | routed fcf_ctrl, 5% derate | flow |
+| flow_hold | 0.129 ns | at least 0 | fast corner | routed fcf_ctrl, 5% derate | flow |
+| gain_tt (own) | 0.8003 V | 0.792 to 0.808 V | tt | extracted leaves | inl |
+| powerup (own) | 0.53 uA | at most 1.0 uA | ss_cold | extracted leaves, with the logic | powerup |
 | sink_code_step (own) | 0.0035 uA | at most 0.1 uA | ss_hot | extracted leaves | sink_step |
 | sink_fine_step (own) | 0.026 uA | at most 0.05 uA | ff_hot | extracted sink | sink_dac |
-| sample_edge (own) | 39.97 ns | at least 39.5 ns | ss_cold | extracted leaves and logic | cosim_smoke |
-| reset_after_sample (own) | 10.03 ns | at least 9 ns | ff_hot | extracted leaves and logic | cosim_smoke |
+| sample_edge (own) | 39.62 ns | at least 39.5 ns | ss_hot | extracted leaves, with the logic | frame |
+| sample_settled (own) | 0.022 mV | at most 1 mV | ss_hot | extracted leaves, with the logic | frame |
+| reset_after_sample (own) | 10.07 ns | at least 9 ns | ff_cold | extracted leaves, with the logic | frame |
+| untrimmed_input (own) | 0.45 V | at least 0 V | ss_cold | extracted leaves, with the logic | untrimmed |
 
-The residual bench also prints the part of the error that follows the residual's sign (`odd_mv`) and the part that keeps its sign (`even_mv`). The noise figure assumes that the OTA's output noise is sampled at the four window edges, which overstates it. The powerup row runs the datasheet's power-up sequence: supply, references and bias ramped over 1 us, `rst_n` released 8 us later, the trim, and the residual through VDUMP. The model row compares the model, fitted at the same corner from block runs, with five transistor frames of 0 to 0.8 pC. The flow rows take the stock OpenROAD flow's own reports at the kit's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners. The gain_tt row holds the full-scale swing at tt, which sets the size of Cf on the extraction. At ff the swing reaches 0.90 V and the output 0.25 V, where every row still holds.
+The residual bench also prints the part of the error that follows the residual's sign (`odd_mv`) and the part that keeps its sign (`even_mv`). The noise figure assumes that the OTA's output noise is sampled at the four window edges, which overstates it. The powerup row runs the datasheet's power-up sequence: supply, references and bias ramped over 1 us, `rst_n` released 8 us later, the trim, and the residual through VDUMP. The model row compares the model, fitted at the same corner from block runs, with five transistor frames of 0 to 0.8 pC. The flow rows take the stock OpenROAD flow's own reports at the kit's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners.
+
+gain_tt is the transfer: the output at the `sample` edge of a frame without charge minus that of a full-scale frame, from the inl bench, which sets the size of Cf on the extraction. At ff the swing reaches 0.90 V and the output 0.25 V, where every row still holds. sample_edge runs from `phs` falling at the core's steering gate, where window 2 really closes, to the `sample` edge, and reset_after_sample from that edge to `rstn` rising at the core's reset gate. sample_settled holds the output at that edge against its value after a 400 ns hold. untrimmed_input runs three frames at 110 uA after a reset with neither a trim nor a code load, and gives the margin by which `isig` and the summing node stay below vdd + 0.3 V. The `cosim_smoke` bench still prints the sample and reset delays of the logic alone, which count clock cycles and gate nothing.
 
 The same run plants three faults in copies of the project, and each is caught:
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| fault_circuit_settle | The reset gate's pfet at a fifth of its width, in the schematic and the layout script | settle, 124 ns at ss_hot |
+| fault_circuit_settle | The reset gate's pfet at a fifth of its width, in the schematic and the layout script | settle, 124.9 ns at ss_hot |
 | fault_circuit_model | One fine unit of bit 1 164 um long in place of 264 um, in the schematic and the layout script | sink_fine_step, 0.136 uA at ff_hot |
 | fault_logic | The fine search keeps its bit on `dec` low | logic_bench, 223 failures |
 
@@ -61,19 +65,33 @@ Each leaf has its own configuration of kind analog in signoff/, with Magic's and
 
 | Leaf | Area | LVS, devices and ports | Own row | Figure | Limit | Worst at |
 |---|---|---|---|---|---|---|
-| fcf_core | 7,951 um2 | 55 and 19 | phase_margin, core alone, integrating, 0.5 pF | 81.5 deg | at least 55 deg | ff_hot |
+| fcf_core | 8,191 um2 | 55 and 19 | phase_margin, core alone, integrating, 0.5 pF | 80.2 deg | at least 55 deg | ff_cold |
 | fcf_sink | 14,051 um2 | 165 and 14 | sink_fine_step, largest fine step error | 0.026 uA | at most 0.05 uA | ff_hot |
 | fcf_comparator | 1,632 um2 | 50 and 6 | comparator_delay, decision at 1 mV | 1.77 ns | at most 3 ns | ss_cold |
 | fcf_bias | 2,847 um2 | 23 and 5 | bias_ota_current, OTA bias current | 10.09 uA | 9.5 to 10.5 uA | ff_hot |
-| fcf_flip_drive | 646 um2 | 56 and 15 | flip_gap, non-overlap of the phases | 0.188 ns | at least 0.1 ns | ff_cold |
-| fcf_cascode | 187 um2 | 1 and 3 | cascode_tau, input time constant at 20 uA | 3.97 ns | at most 4.0 ns | ss_hot |
-| Sum | 27,314 um2 | | | | | |
+| fcf_bias | | | bias_saturation_margin, smallest Vds - Vdsat, sink on the pin | 81.9 mV | at least 50 mV | ff_cold |
+| fcf_flip_drive | 716 um2 | 56 and 15 | flip_gap, non-overlap of the phases | 0.218 ns | at least 0.1 ns | ff_cold |
+| fcf_cascode | 400 um2 | 1 and 4 | cascode_tau, input time constant at 20 uA, pad and 3 fF of route | 3.91 ns | at most 4.0 ns | ss_hot |
+| Sum | 27,837 um2 | | | | | |
 
 Two planted layout faults are caught by LVS: `layout_cf_plates` in fcf_core.toml (Cf's plates exchanged in the layout script) and `layout_sink_unit` in fcf_sink.toml (the unit of coarse bit 2 strapped to the source of bit 1).
 
 ![Drawn leaves at one scale](doc/leaves_layout.png)
 
-The schematic of each leaf says what is drawn, device by device: a finger or a run of fingers is an instance of its own where the layout splits a device for a common centroid, and the dummies are in the schematic too. The leaves are not yet placed and routed into one macro. netlist/fcf_channel.spice joins them, with estimated wire loads on the phase lines from fcf_flip_drive into the core. The datasheet's Layout section gives the matching of each leaf.
+The schematic of each leaf says what is drawn, device by device: a finger or a run of fingers is an instance of its own where the layout splits a device for a common centroid, and the dummies are in the schematic too. Each generated device cell carries its leaf's name (`fcf_bias_mirror`), so that the leaves can be read into one macro.
+
+The leaves are ready to be placed as one macro, with their pins facing their neighbours:
+
+| Leaf | Pins |
+|---|---|
+| fcf_cascode | `in` on the 20 um bump pad on metal5, over the cascode's own n-well. `isig` on the top edge, `vcasc` on the left, `vss` (the guard ring, strapped on every side) on the bottom, all on metal2 |
+| fcf_core | `vref`, `inn`, `sum`, `isig` and `vdump` on the bottom edge on metal3, `inn` and `sum` 0.8 um apart between `vss` guard lines. `out` on the left edge (metal4) with `ib` (metal2). The reset and phase pins on the top edge on metal3, left to right rstn, rstp, phu, phu_b, phf, phf_b, phs, phs_b, phd, phd_b. A metal5 shield on `vss` covers Cf, the compensation MIM and the `sum` trunk, with fill blocked on metal3 to metal5 |
+| fcf_sink | Every pin on the top edge, which faces the core, on metal3: `ib_sink`, `bias_fast`, the codes c3 to c0 and f3 to f0, `isig` and `vsss` |
+| fcf_flip_drive | Outputs on the bottom edge on metal3 in the core's order, inputs `rst`, `flip` and `swin` on the top edge |
+| fcf_bias | `ibias`, `ib_ota` and `ib_sink` on the left edge on metal2 |
+| fcf_comparator | As before |
+
+Until the macro is drawn, netlist/fcf_channel.spice carries estimated loads for the wires between the leaves: 3 fF on `in` beyond the pad, 20 fF on `isig`, 15 fF on `out`, 3 fF on the `inn` to `sum` strap, and 4 to 8 fF on each phase line from fcf_flip_drive into the core. The loop and noise benches compose the leaves with the same loads. The datasheet's Layout section gives the matching of each leaf.
 
 ## Block benches
 
@@ -89,10 +107,11 @@ These figures are from `make blocks` at typical, `make ota-gain` (ff_hot and ss_
 | fcf_sink | Coarse and fine LSB | 7.503, 0.590 uA | 7.5, 0.6 uA |
 | fcf_sink | Worst coarse and fine step error | 0.011, 0.013 uA | |
 | fcf_sink | Output conductance at full code | 0.043 uS | well under 10 uS |
-| fcf_sink | Capacitance added to isig | 36 fF | about 0.1 pF with the cascode's |
+| fcf_sink | Capacitance added to isig | 39 fF | about 0.1 pF with the cascode's |
 | fcf_sink | Bias line noise against the DAC's, 1 to 10 MHz | 5.4% | under 10% |
-| fcf_cascode | Input time constant at 20 uA | **3.38 ns, over budget** | under 2.5 ns |
-| fcf_cascode | Capacitance added to isig | 66 fF | about 0.1 pF with the sink's |
+| fcf_cascode | Input time constant at 20 uA, bump pad and 3 fF of route | **3.33 ns, over budget** | under 2.5 ns |
+| fcf_cascode | Capacitance added to isig | 69 fF | about 0.1 pF with the sink's |
+| fcf_bias | `ib_sink` into the sink's replica (tt, and over the five corners in the bias_mirror bench) | 10.19 uA, 10.05 to 10.28 uA | 10 uA |
 | fcf_comparator | Decision delay at 1 mV | 1.05 ns | under 3 ns |
 | fcf_comparator | Input-referred offset sigma, 20 seeds | 3.69 mV | at most 6 mV |
 | fcf_comparator | Kickback on the input | 0.82 mV | |
@@ -100,12 +119,12 @@ These figures are from `make blocks` at typical, `make ota-gain` (ff_hot and ss_
 | fcf_channel | Comparator offset in the channel, sigma over 20 seeds | 5.3 mV | at most 6 mV |
 | fcf_ctrl | `bias_fast` falls after `rst_n` rises (cosim_smoke) | 23.4 ns | after the synchroniser |
 | fcf_ctrl | `done` after a code load, from `rst_n` rising (cosim_smoke) | 23.5 ns | after the synchroniser |
-| fcf_ctrl | Routed on sky130hd: cells, power at the fast corner (flow, CI run) | 2,157 um2, 0.327 mW | |
-| model | Cf at tt, ss, ff (model bench in the CI run) | 0.993, 1.111, 0.882 pF | 1.00 pF at tt |
-| model | Window 2 against 50 ns, over the five corners | -0.12 to +0.04 ns | |
-| model | Rest level against VREF, over the five corners | 3.1 to 8.2 mV | |
-| model | Coarse and fine unit at tt | 7.552, 0.594 uA | 7.5, 0.6 uA |
-| model | Frame noise of the model against the .noise estimate, over the five corners | within 0.4% | |
+| fcf_ctrl | Routed on sky130hd: cells, power at the fast corner (flow, CI run) | 2,206 um2, 0.327 mW | |
+| model | Cf at tt, ss, ff (model bench in the CI run) | 0.998, 1.118, 0.885 pF | 1.00 pF at tt |
+| model | Window 2 against 50 ns, over the five corners | -0.13 to +0.01 ns | |
+| model | Rest level against VREF, over the five corners | 2.9 to 7.2 mV | |
+| model | Coarse and fine unit at tt, in the channel with `ib_sink` from fcf_bias | 7.643, 0.601 uA | 7.5, 0.6 uA |
+| model | Frame noise of the model against the .noise estimate, over the five corners | within 0.3% | |
 | model | 10,000 frames at tt with noise (`make model-records`): INL, rms | 0.008%, 1.00 mV | |
 | model | Trim over 1,000 mismatch draws by fcf_ctrl (`make trim-population`): mean, sigma, worst | 0.28, 0.18, 0.66 uA | at most 1.0 uA |
 
@@ -125,7 +144,7 @@ The second builds the logic and every leaf's layout from source, runs the projec
 
     make test
 
-`make blocks` runs the block benches at typical, `make ota-gain` runs the OTA's open-loop gain over the output range at ff_hot and ss_cold, `make comparator-offset` runs the comparator over 20 mismatch seeds, and `make mismatch` runs the channel's rest level and comparator offset over 20 mismatch seeds. `make layout` draws every leaf into build/layout, `make layout-LEAF` (for example `make layout-fcf_sink`) draws one, and `make layout-plot` writes doc/leaves_layout.png from them. `signoff sim signoff/fcf.toml BENCH --corner tt --samples 0` runs one bench at one corner.
+`make blocks` runs the block benches at typical, `make ota-gain` runs the OTA's open-loop gain over the output range at ff_hot and ss_cold, `make comparator-offset` runs the comparator over 20 mismatch seeds, and `make mismatch` runs the channel's rest level and comparator offset over 20 mismatch seeds. `make layout` draws every leaf into build/layout, `make layout-LEAF` (for example `make layout-fcf_sink`) draws one, and `make layout-plot` writes doc/leaves_layout.png from them. Every target that simulates a drawn leaf first draws each leaf whose GDS is missing or older than its script (`make leaves`), so `make frame` also works on a fresh clone. `signoff sim signoff/fcf.toml BENCH --corner tt --samples 0` runs one bench at one corner.
 
 The model and the logic have their own targets:
 

@@ -2,7 +2,7 @@
 
 ## Design
 
-alpen-flip reads one pixel of a DEPFET-type sensor. The sensor's drain current enters through a common-gate pfet cascode (`in` to `isig`). A resistor DAC sinks the sensor's bias current from `isig`, and what is left is integrated by a flip capacitor filter: one OTA with Cf = 1 pF in feedback (a cap_mim_m3_1 of 21.37 um square, which with the compensation capacitor and the drawn wiring from `out` and its top plate to the summing node gives 1.00 pF at tt). The filter integrates the baseline for 50 ns, flips Cf during a 30 ns flattop, and integrates baseline plus signal for another 50 ns, so that the baseline cancels. The settled output is
+alpen-flip reads one pixel of a DEPFET-type sensor. The sensor's drain current enters through a common-gate pfet cascode (`in` to `isig`). A resistor DAC sinks the sensor's bias current from `isig`, and what is left is integrated by a flip capacitor filter: one OTA with Cf = 1 pF in feedback (a cap_mim_m3_1 of 21.30 um square, which with the compensation capacitor and the drawn wiring from `out` and its top plate to the summing node gives 1.00 pF at tt). The filter integrates the baseline for 50 ns, flips Cf during a 30 ns flattop, and integrates baseline plus signal for another 50 ns, so that the baseline cancels. The settled output is
 
     out = VREF - Q / Cf
 
@@ -12,11 +12,11 @@ A Python model of the channel (model/channel.py) gives the settled output, the t
 
 | Block | Cell | Contents |
 |---|---|---|
-| Bias | fcf_bias | nfet mirror from the 10 uA `ibias` current, pfet mirror for the sink replica |
-| Input cascode | fcf_cascode | 96/0.18 pfet in its own n-well tied to `in`, with a guard ring |
+| Bias | fcf_bias | nfet mirror from the 10 uA `ibias` current, pfet mirror with a cascoded input for the sink replica |
+| Input cascode | fcf_cascode | 84/0.18 pfet in its own n-well tied to `in`, under the sensor's bump pad, with a guard ring on `vss` |
 | Bias-current sink | fcf_sink | 4-bit coarse DAC (7.5 uA), 4-bit fine DAC (0.6 uA), res_high_po units under nfet cascodes, replica-set cascode line |
 | OTA | fcf_ota | Folded-cascode stage with an nfet pair, common-source output stage, Miller compensation, about 455 uA. Part of fcf_core |
-| Filter core | fcf_core | The OTA, Cf, a 13 fF top plate compensation capacitor, four flip transmission gates, the reset switch and the input steering |
+| Filter core | fcf_core | The OTA, Cf, a 30 fF top plate compensation capacitor, four flip transmission gates, the reset switch and the input steering, with a metal5 shield on `vss` over Cf |
 | Flip drivers | fcf_flip_drive | Break-before-make phase generators and gate drivers for fcf_core |
 | Comparator | fcf_comparator | Resistor-loaded preamplifier with a res_high_po tail from the supply, StrongARM, NAND SR latch |
 | Control | fcf_ctrl | Frame sequencer and binary-search trim, SystemVerilog |
@@ -27,7 +27,7 @@ Every analog leaf is drawn in Magic from the kit's device generators, and every 
 
 | Port | Direction | Level | Function |
 |---|---|---|---|
-| in | input | 1.3 to 1.8 V | Sensor drain current, 20 to 110 uA bias plus signal |
+| in | input | 1.3 to 1.8 V | Sensor drain current, 20 to 110 uA bias plus signal, on the 20 um bump pad |
 | vcasc | input | 0.8 V | Gate of the input cascode |
 | vref | input | 1.15 V | Filter and comparator reference |
 | vdump | input | 1.15 V | Takes the input current outside the windows |
@@ -52,7 +52,7 @@ Every analog leaf is drawn in Magic from the kit's device generators, and every 
 | coarse_in[3:0], fine_in[3:0] | input | Stored codes, held while `load` is sampled |
 | rst, swin, flip, strobe | output | Filter phases and comparator strobe, to fcf_channel |
 | coarse[3:0], fine[3:0] | output | Sink codes, to fcf_channel (c3..c0, f3..f0) |
-| done | output | High once the trim has finished or the codes are loaded |
+| done | output | High once the trim has finished or the codes are loaded. Until then frames keep both windows closed |
 | sample | output | One-cycle pulse, the ADC's sample edge |
 | bias_fast | output | High while the logic is held in reset, to fcf_channel |
 
@@ -98,7 +98,7 @@ In the camera you load the stored codes after power-up instead of trimming again
 2. Set `coarse_in` and `fine_in` to the pixel's stored codes, hold `load` high and `trim` low.
 3. Release `rst_n`. On the edge on which the logic leaves reset the codes are loaded, `done` rises and frames start. In `cosim_smoke` at tt, `done` rises 23.5 ns after `rst_n`.
 
-If `trim` and `load` are both high, the trim runs. With both low, frames run with codes 0.
+If `trim` and `load` are both high, the trim runs. With both low, frames run with codes 0 and both windows closed, so the sensor current flows into `vdump` and nothing is integrated. `out` then stays at its reset level until a reset with `trim` or `load` high. The `untrimmed` bench runs such frames at 110 uA at every corner and holds `isig` and the summing node below vdd + 0.3 V, where the steering gates' junctions would start to conduct into the vdd well.
 
 Each trim step resets Cf, integrates the residual for one unflipped window and strobes the comparator in the second of two hold cycles. A bit stays set while `dec` is 1 (the sink is still too small). The coarse bits use 4-cycle windows with the fine code held at 0001, so that a large residual cannot lift the summing node far above vdd. The fine bits use 10-cycle windows for a small offset error.
 
@@ -108,35 +108,39 @@ Limits are the specification's. "CI" is `signoff run signoff/fcf.toml` in the CI
 
 | Parameter | Condition | Value | Limit | Source | Run |
 |---|---|---|---|---|---|
-| Full-scale frame settled to 1 mV, trimmed channel | tt / every corner | 16.9 / 19.8 ns | at most 40 ns | extracted leaves, with the logic | CI, frame |
-| 0.8 V step settled to 1 mV | every corner | 18.5 ns schematic, 19.3 ns extracted (ss_cold) | at most 40 ns | schematic and extracted leaves | step |
-| Output swing for 0.8 pC | tt | 0.800 V extracted, 0.848 V schematic | 0.792 to 0.808 V extracted (own row) | extracted leaves and schematic | CI, step |
-| Endpoint INL, 0 to 0.8 pC | every corner | 0.106% (ss_cold) | at most 0.5% | extracted leaves | CI, inl |
+| Full-scale frame settled to 1 mV, trimmed channel | tt / every corner | 16.1 / 18.7 ns | at most 40 ns | extracted leaves, with the logic | CI, frame |
+| 0.8 V step settled to 1 mV | every corner | 18.3 ns schematic (ss_cold), 18.2 ns extracted (ss_hot) | at most 40 ns | schematic and extracted leaves | step |
+| Transfer for 0.8 pC, out at `sample` of a frame without charge minus that of a full-scale frame | tt | 0.8003 V extracted, SCHEMSPAN V schematic | 0.792 to 0.808 V extracted (own row) | extracted leaves and schematic | CI, inl |
+| Endpoint INL, 0 to 0.8 pC | every corner | 0.105% (ss_cold) | at most 0.5% | extracted leaves | CI, inl |
 | Endpoint INL with frame noise | tt, 10,000 frames | 0.008% | | model | `make model-records` |
-| Output error for a 3 uA residual | every corner | 2.72 mV schematic (ss_hot), 1.87 mV extracted (ff_hot) | at most 6 mV | schematic and extracted leaves | residual |
-| Phase margin, integrating, 0.5 pF | every corner | 84.7 deg schematic, 81.3 deg extracted (ff_hot) | at least 55 deg | schematic and extracted leaves | loop |
-| Output noise, 110 uA sunk | 85 C | 1.08 mV rms (ff_hot) | at most 1.5 mV rms | extracted leaves, an estimate from .noise | CI, noise |
-| Frame noise of the model against the .noise estimate | every corner, at the corner's temperature | within 0.4% (0.995 against 0.997 mV rms at tt) | | model and extracted leaves | CI, model |
+| Output error for a 3 uA residual | every corner | 2.68 mV extracted (ss_hot), 7.91 mV schematic (ff_cold) | at most 6 mV, extracted | extracted leaves and schematic | residual |
+| Phase margin, integrating, 0.5 pF | every corner | 84.4 deg schematic (ff_hot), 79.7 deg extracted (ff_cold) | at least 55 deg | schematic and extracted leaves | loop |
+| Output noise, 110 uA sunk | 85 C | 1.07 mV rms (ff_hot) | at most 1.5 mV rms | extracted leaves, an estimate from .noise | CI, noise |
+| Frame noise of the model against the .noise estimate | every corner, at the corner's temperature | within 0.3% (0.984 against 0.986 mV rms at tt) | | model and extracted leaves | CI, model |
 | Output noise of 10,000 model frames | tt | 1.00 mV rms | | model | `make model-records` |
 | Supply power, sensor current excluded | tt | 1.02 mW | at most 3 mW | extracted leaves | CI, frame |
 | Power of fcf_ctrl | fast corner, OpenSTA's default activity | 0.327 mW | | routed logic | CI, flow |
-| Residual after trim | 20, 65, 110 uA | 0.55 uA (ff_cold, 110 uA) | at most 1.0 uA | extracted leaves, with the logic | CI, trim |
-| Residual after trim, mismatch | tt, 10 seeds | 0.64 uA | at most 1.0 uA | extracted leaves, with the logic | CI, trim |
+| Residual after trim | 20, 65, 110 uA | 0.52 uA (ss_cold, 65 uA) | at most 1.0 uA | extracted leaves, with the logic | CI, trim |
+| Residual after trim, mismatch | tt, 10 seeds | 0.60 uA | at most 1.0 uA | extracted leaves, with the logic | CI, trim |
 | Residual after trim, mismatch population | tt, 1,000 draws, 20 to 110 uA | mean 0.28, sigma 0.18, worst 0.66 uA | at most 1.0 uA | model, trimmed by fcf_ctrl | `make trim-population` |
-| Residual after power-up and trim | 65 uA | 0.44 uA (ff_cold) | at most 1.0 uA | extracted leaves, with the logic | CI, powerup |
-| Drift of a trim made at 27 C | -20 to 85 C | 0.98 uA (ss_hot) | 3 uA (stretch) | extracted leaves, with the logic | CI, trim_temp |
-| Model against five transistor frames | every corner | 0.24 mV (ss_hot) | at most 4 mV | model and extracted leaves | CI, model |
+| Residual after power-up and trim | 65 uA | 0.53 uA (ss_cold) | at most 1.0 uA | extracted leaves, with the logic | CI, powerup |
+| Drift of a trim made at 27 C | -20 to 85 C | 0.52 uA (ss_hot) | 3 uA (stretch) | extracted leaves, with the logic | CI, trim_temp |
+| Model against five transistor frames | every corner | 0.71 mV (ff_hot) | at most 4 mV | model and extracted leaves | CI, model |
+| `sample` edge after window 2 closes at the core's steering gate | every corner | 39.62 ns (ss_hot) | at least 39.5 ns (own row) | extracted leaves, with the logic | CI, frame |
+| Output at the `sample` edge against its value after 400 ns | every corner | 0.022 mV (ss_hot) | at most 1 mV (own row) | extracted leaves, with the logic | CI, frame |
+| Reset gate opens after the `sample` edge | every corner | 10.07 ns (ff_cold) | at least 9 ns (own row) | extracted leaves, with the logic | CI, frame |
+| Margin of `isig` and the summing node below vdd + 0.3 V, untrimmed frames at 110 uA | every corner | 0.45 V (ss_cold) | at least 0 (own row) | extracted leaves, with the logic | CI, untrimmed |
 | Latest arrival of the signal step before window 2 for an error under 1 mV | 20 uA of sensor bias, full scale | 10 ns (tt, ss_hot, ff_hot), 7 ns (ss_cold, ff_cold) | | extracted leaves | `make datasheet-margins`, arrival |
 | Output during a frame of twice full scale (1.6 pC) | every corner | 6 to 11 mV | | extracted leaves | `make datasheet-margins`, overload |
 | Error of the full-scale frame after the overload | every corner | 0.07 mV | | extracted leaves | `make datasheet-margins`, overload |
 | Output offset at zero charge, sigma | tt, 20 seeds | 3.8 mV | | extracted leaves | `make model-mismatch`, offsets |
 | Comparator offset in the channel, sigma | tt, 20 seeds | 5.3 mV | | extracted leaves | `make model-mismatch`, offsets |
-| fcf_ctrl setup and hold slack, 5% derate | slow and fast corners | 5.47 and 0.106 ns | at least 0 | routed logic | CI, flow |
-| Area of the six analog leaves | | 27,314 um2 | | layout | CI, the leaf configurations |
+| fcf_ctrl setup and hold slack, 5% derate | slow and fast corners | 5.46 and 0.129 ns | at least 0 | routed logic | CI, flow |
+| Area of the six analog leaves | | 27,837 um2 | | layout | CI, the leaf configurations |
 
 The arrival is the midpoint of a 2 ns step, measured in steps of 25, 15, 10, 7, 5, 3 and 1 ns before window 2 opens. The last lead that still gives an error under 1 mV is quoted, so the true limit lies between it and the next later step. At 20 uA the cascode's input time constant is longest, which sets this margin. The frame benches bring the step 14 ns before window 2. During an overload the output stops near ground, and the reset that follows restores the next frame.
 
-The extracted leaves settle about as fast as the schematic (19.3 against 18.5 ns at the worst corner). Layout lowers the worst residual error from 2.72 to 1.87 mV and the worst phase margin from 84.7 to 81.3 deg. Cf is sized on the extraction, so the schematic swings 6% more than the drawn channel at tt.
+The extracted leaves settle as fast as the schematic (18.2 against 18.3 ns at the worst corner), and layout lowers the worst phase margin from 84.4 to 79.7 deg. The metal5 shield over Cf adds 35 fF to the top plate's net, and the compensation MIM is sized for it on the extraction. The schematic of a drawn leaf carries no wire loads, so it lacks that plate capacitance and is over-compensated: its residual error reaches 7.9 mV at ff_cold, against 2.68 mV at the worst corner for the drawn core, which the row judges. Cf is sized on the extraction too, so the schematic swings SCHEMPCT% more than the drawn channel at tt.
 
 ## Layout
 
@@ -146,15 +150,29 @@ Every analog leaf is drawn in Magic from the kit's device generators, by one scr
 
 | Leaf | Size | Area | Matching and placement |
 |---|---|---|---|
-| fcf_core | 128 x 62 um | 7,951 um2 | Input pair and folding mirror common-centroid (A B B A) with dummies, fold sources in runs of A A B B B B A A, flip gates mirrored about Cf, the summing node a short trunk on the far side of Cf |
+| fcf_core | 129 x 64 um | 8,191 um2 | Input pair and folding mirror common-centroid (A B B A) with dummies, fold sources in runs of A A B B B B A A, flip gates mirrored about Cf, the summing node a short trunk on the far side of Cf. A metal5 plate on `vss` shields Cf, the compensation MIM and the `sum` trunk, and fill is blocked on metal3 to metal5 over them |
 | fcf_sink | 118 x 119 um | 14,051 um2 | Coarse and fine unit resistors in one array each with the bits interleaved about the array's centre, the replica's units among the coarse units and a dummy unit at each end. Each 264 um fine unit is four 66 um segments. Cascodes in one row at 1 uA per um. `vsss` reaches only the resistor ends and the filter capacitor |
 | fcf_comparator | 32 x 51 um | 1,632 um2 | Preamplifier pair in 2 um fingers and its load resistors (A B B A B A A B) common-centroid with dummies, StrongARM mirrored about one axis, latch outputs on neighbouring tracks between vdd shields |
-| fcf_bias | 93 x 31 um | 2,847 um2 | nfet mirror in 4 um units centred on the cascode feed, pfet mirror in runs of A B B A A B B A A B, cascodes as A B B A, dummies at the ends of each row |
-| fcf_flip_drive | 39 x 17 um | 646 um2 | One column a gate, every output on metal3 to the top edge, so the two lines of each complementary pair have the same length |
-| fcf_cascode | 10 x 18 um | 187 um2 | Eight 12 um fingers in an n-well tapped to `in`, inside a substrate guard ring. The first metal of `in` and `isig` covers opposite ends of the stripes, which halves their coupling to 8 fF |
-| All leaves | | 27,314 um2 | |
+| fcf_bias | 93 x 31 um | 2,847 um2 | nfet mirror in 4 um units centred on the cascode feed, pfet mirror in runs of A B B A A B B A A B, the input cascode in two halves round a centre dummy, dummies at the ends of each row |
+| fcf_flip_drive | 39 x 19 um | 716 um2 | Reset drivers first, then one phase generator a pair in the core's pin order, every output on metal3 to the bottom edge, so the two lines of each complementary pair have the same length (4.3 to 6.9 fF each) |
+| fcf_cascode | 20 x 20 um | 400 um2 | 24 fingers of 3.5 um in an n-well tapped to `in` and just large enough for them, under the 20 um bump pad on metal5, inside a substrate guard ring strapped to `vss` on every side. The contacts cover the middle fifth of each stripe and the first metal of `in` and `isig` opposite ends, so the two couple by 3.9 fF |
+| All leaves | | 27,837 um2 | |
 
-The areas come from the six leaf configurations in the CI run of 20 Dec 2026. The leaves are not yet placed and routed into one macro. netlist/fcf_channel.spice joins them, with estimated wire loads on the phase lines from fcf_flip_drive into the core.
+The areas come from the six leaf configurations in the CI run of 20 Dec 2026. Each leaf's pins face the neighbour that it will meet in the macro:
+
+| Leaf | Edge | Pins |
+|---|---|---|
+| fcf_core | bottom, metal3 | `vref` (x = 7.2 um), `inn` (105.2), `sum` (106.0), `isig` (112.2), `vdump` (119.7). `inn` and `sum` lie between `vss` guard lines, so the macro joins them with a strap under 5 um |
+| fcf_core | left | `out` (y = 31.8 um, metal4), `ib` (y = 54.5 um, metal2) |
+| fcf_core | top, metal3 | `rstn`, `rstp` (x = 69.9, 70.7 um), then `phu`, `phu_b`, `phf`, `phf_b`, `phs`, `phs_b`, `phd`, `phd_b` from 121.0 to 126.6 um in 0.8 um steps |
+| fcf_flip_drive | bottom, metal3 | The same ten outputs in the same order |
+| fcf_flip_drive | top, metal3 | `rst`, `flip`, `swin` |
+| fcf_sink | top, metal3 | `ib_sink`, `bias_fast`, c3 to c0, f3 to f0, `isig` (x = 50.3 um), `vsss` |
+| fcf_cascode | pad | `in` on the 20 um metal5 pad over the cascode |
+| fcf_cascode | metal2 | `isig` at the top, `vcasc` at the left, `vss` at the bottom |
+| fcf_bias | left, metal2 | `ibias`, `ib_ota`, `ib_sink` |
+
+The leaves are not yet placed and routed into one macro. netlist/fcf_channel.spice joins them, with estimated loads for the wires between them: 3 fF on `in` beyond the pad, 20 fF on `isig`, 15 fF on `out`, 3 fF on the `inn` to `sum` strap, and 4 to 8 fF on each phase line. The chip must open the passivation over the bump pad.
 
 ## Curves
 
