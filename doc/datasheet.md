@@ -110,19 +110,19 @@ Limits are the specification's. "CI" is `signoff run signoff/fcf.toml` in the CI
 |---|---|---|---|---|---|
 | Full-scale frame settled to 1 mV, trimmed channel | tt / every corner | 16.1 / 18.7 ns | at most 40 ns | extracted leaves, with the logic | CI, frame |
 | 0.8 V step settled to 1 mV | every corner | 18.3 ns schematic (ss_cold), 18.2 ns extracted (ss_hot) | at most 40 ns | schematic and extracted leaves | step |
-| Transfer for 0.8 pC, out at `sample` of a frame without charge minus that of a full-scale frame | tt | 0.8003 V extracted, SCHEMSPAN V schematic | 0.792 to 0.808 V extracted (own row) | extracted leaves and schematic | CI, inl |
+| Transfer for 0.8 pC, out at `sample` of a frame without charge minus that of a full-scale frame | tt | 0.8003 V extracted, 0.841 V schematic | 0.792 to 0.808 V extracted (own row) | extracted leaves and schematic | CI, inl |
 | Endpoint INL, 0 to 0.8 pC | every corner | 0.105% (ss_cold) | at most 0.5% | extracted leaves | CI, inl |
 | Endpoint INL with frame noise | tt, 10,000 frames | 0.008% | | model | `make model-records` |
 | Output error for a 3 uA residual | every corner | 2.68 mV extracted (ss_hot), 7.91 mV schematic (ff_cold) | at most 6 mV, extracted | extracted leaves and schematic | residual |
 | Phase margin, integrating, 0.5 pF | every corner | 84.4 deg schematic (ff_hot), 79.7 deg extracted (ff_cold) | at least 55 deg | schematic and extracted leaves | loop |
 | Output noise, 110 uA sunk | 85 C | 1.07 mV rms (ff_hot) | at most 1.5 mV rms | extracted leaves, an estimate from .noise | CI, noise |
 | Frame noise of the model against the .noise estimate | every corner, at the corner's temperature | within 0.3% (0.984 against 0.986 mV rms at tt) | | model and extracted leaves | CI, model |
-| Output noise of 10,000 model frames | tt | 1.00 mV rms | | model | `make model-records` |
+| Output noise of 10,000 model frames | tt | 0.99 mV rms | | model | `make model-records` |
 | Supply power, sensor current excluded | tt | 1.02 mW | at most 3 mW | extracted leaves | CI, frame |
 | Power of fcf_ctrl | fast corner, OpenSTA's default activity | 0.327 mW | | routed logic | CI, flow |
 | Residual after trim | 20, 65, 110 uA | 0.52 uA (ss_cold, 65 uA) | at most 1.0 uA | extracted leaves, with the logic | CI, trim |
 | Residual after trim, mismatch | tt, 10 seeds | 0.60 uA | at most 1.0 uA | extracted leaves, with the logic | CI, trim |
-| Residual after trim, mismatch population | tt, 1,000 draws, 20 to 110 uA | mean 0.28, sigma 0.18, worst 0.66 uA | at most 1.0 uA | model, trimmed by fcf_ctrl | `make trim-population` |
+| Residual after trim, mismatch population | tt, 1,000 draws, 20 to 110 uA | mean 0.26, sigma 0.18, worst 0.66 uA | at most 1.0 uA | model, trimmed by fcf_ctrl | `make trim-population` |
 | Residual after power-up and trim | 65 uA | 0.53 uA (ss_cold) | at most 1.0 uA | extracted leaves, with the logic | CI, powerup |
 | Drift of a trim made at 27 C | -20 to 85 C | 0.52 uA (ss_hot) | 3 uA (stretch) | extracted leaves, with the logic | CI, trim_temp |
 | Model against five transistor frames | every corner | 0.71 mV (ff_hot) | at most 4 mV | model and extracted leaves | CI, model |
@@ -133,14 +133,14 @@ Limits are the specification's. "CI" is `signoff run signoff/fcf.toml` in the CI
 | Latest arrival of the signal step before window 2 for an error under 1 mV | 20 uA of sensor bias, full scale | 10 ns (tt, ss_hot, ff_hot), 7 ns (ss_cold, ff_cold) | | extracted leaves | `make datasheet-margins`, arrival |
 | Output during a frame of twice full scale (1.6 pC) | every corner | 6 to 11 mV | | extracted leaves | `make datasheet-margins`, overload |
 | Error of the full-scale frame after the overload | every corner | 0.07 mV | | extracted leaves | `make datasheet-margins`, overload |
-| Output offset at zero charge, sigma | tt, 20 seeds | 3.8 mV | | extracted leaves | `make model-mismatch`, offsets |
-| Comparator offset in the channel, sigma | tt, 20 seeds | 5.3 mV | | extracted leaves | `make model-mismatch`, offsets |
+| Output offset at zero charge, sigma | tt, 20 seeds | 3.5 mV | | extracted leaves | `make model-mismatch`, offsets |
+| Comparator offset in the channel, sigma | tt, 20 seeds | 3.7 mV | | extracted leaves | `make model-mismatch`, offsets |
 | fcf_ctrl setup and hold slack, 5% derate | slow and fast corners | 5.46 and 0.129 ns | at least 0 | routed logic | CI, flow |
 | Area of the six analog leaves | | 27,837 um2 | | layout | CI, the leaf configurations |
 
 The arrival is the midpoint of a 2 ns step, measured in steps of 25, 15, 10, 7, 5, 3 and 1 ns before window 2 opens. The last lead that still gives an error under 1 mV is quoted, so the true limit lies between it and the next later step. At 20 uA the cascode's input time constant is longest, which sets this margin. The frame benches bring the step 14 ns before window 2. During an overload the output stops near ground, and the reset that follows restores the next frame.
 
-The extracted leaves settle as fast as the schematic (18.2 against 18.3 ns at the worst corner), and layout lowers the worst phase margin from 84.4 to 79.7 deg. The metal5 shield over Cf adds 35 fF to the top plate's net, and the compensation MIM is sized for it on the extraction. The schematic of a drawn leaf carries no wire loads, so it lacks that plate capacitance and is over-compensated: its residual error reaches 7.9 mV at ff_cold, against 2.68 mV at the worst corner for the drawn core, which the row judges. Cf is sized on the extraction too, so the schematic swings SCHEMPCT% more than the drawn channel at tt.
+The extracted leaves settle as fast as the schematic (18.2 against 18.3 ns at the worst corner), and layout lowers the worst phase margin from 84.4 to 79.7 deg. The metal5 shield over Cf adds 35 fF to the top plate's net, and the compensation MIM is sized for it on the extraction. The schematic of a drawn leaf carries no wire loads, so it lacks that plate capacitance and is over-compensated: its residual error reaches 7.9 mV at ff_cold, against 2.68 mV at the worst corner for the drawn core, which the row judges. Cf is sized on the extraction too, so the schematic swings 5% more than the drawn channel at tt.
 
 ## Layout
 
@@ -178,7 +178,7 @@ The leaves are not yet placed and routed into one macro. netlist/fcf_channel.spi
 
 ![Transfer and INL at typical](transfer_tt.png)
 
-Settled output and endpoint INL at tt, from the inl bench on the schematic and with every leaf extracted (`make datasheet-plots`). Cf is sized on the extraction, whose coupling from `out` and the top plate to the summing node adds to the MIM, so the schematic swings about 6% more for the same charge.
+Settled output and endpoint INL at tt, from the inl bench on the schematic and with every leaf extracted (`make datasheet-plots`). Cf is sized on the extraction, whose coupling from `out` and the top plate to the summing node adds to the MIM, so the schematic swings about 5% more for the same charge.
 
 ![Settling at typical](settling_tt.png)
 
