@@ -171,25 +171,28 @@ The model and the logic have their own targets:
 
 ## Run times
 
-One ngspice thread a run. Times are wall-clock seconds of one run (the median), taken from the file times in each run's folder of the CI run on a clean clone on 20 Dec 2026 on 8 cores. That `signoff run signoff/fcf.toml` took 12.8 minutes, of which the three planted faults took 80 s, the six leaf configurations took under a minute together, and the whole of .ci/run 14.2 minutes (88 CPU minutes). A second run on the final code commit, which only moved the shared drawing procedures to layout/lib, gave the same figures in every configuration and took 12.0 minutes (73 CPU minutes). Drawing all six leaves takes under a minute.
+One ngspice thread a run. Times are wall-clock seconds of one run (the median), taken from the file times in each run's folder of the CI run on a clean clone on 20 Dec 2026 on 8 cores, with eight runs at a time. That `signoff run signoff/fcf.toml` took 46 minutes, of which the three planted faults took 228 s, and the six leaf configurations took about 2 minutes together. The whole of .ci/run took 49.1 minutes and 323 CPU minutes (user and system time of every process it ran). A first run of `make signoff` on the same design gave the same figures in every configuration and took 50 minutes.
+
+This misses the 70 CPU minutes that the project aims at. The machine of this run is slower than that of the run of 19 Dec: the trim deck alone took 92 s on one idle core and 188 s with eight runs at a time, where the earlier run took 49 s. The design's netlists are about as large as before (the trim deck of the former leaves took 104 s on the same idle core). Every channel deck now sets one ngspice thread, as the notes require. Before, ngspice loaded the devices on every core for no gain in wall-clock time, which doubled the CPU time of each run. The cost of the trim and powerup benches, whose dumps into VDUMP run on for 1 us, is left for the macro's CI.
 
 | Bench | Runs | Seconds a run | What it runs |
 |---|---|---|---|
-| frame | 5 | 92 | fcf_channel with fcf_ctrl in d_cosim: trim at 65 uA, frames of 0 and 0.8 pC, settle and reset held 400 ns |
-| trim | 45 | 49 | Trim at 20, 65 and 110 uA at five corners, and 30 mismatch runs |
-| powerup | 5 | 129 | Supply ramp, 8 us in reset, trim at 65 uA, residual through VDUMP |
-| model | 5 | 120 | Block runs for the fit (sink, OTA gain, loop, trim window, comparator, noise, core frames), then the INL bench's frames |
-| trim_temp | 5 | 52 | Trim at 27 C, then the residual at -20 and 85 C |
-| step | 5 | 25 | Full-scale frame at fixed codes, settle and reset held 400 ns |
-| inl | 5 | 58 | Nine frames from 0 to 0.8 pC |
-| residual | 5 | 25 | Frames with +3, 0 and -3 uA of residual |
-| loop | 5 | 7 | Tian probe at the inn/sum join, integrating and reset configurations |
-| noise | 5 | 10 | .noise of the integrating configuration, frame weighting in Python |
-| flow | 1 | 88 | fcf_ctrl through the OpenROAD flow, slow and fast corners |
-| logic, logic_reset | 1 each | 5, under 1 | fcf_ctrl in Icarus |
-| cosim_smoke, sink_step, sink_dac | 5 each | 13, 3, 2 | Frame order and code load on the analog side, sink current after a code change, sink steps |
+| frame | 5 | 313 | fcf_channel with fcf_ctrl in d_cosim: trim at 65 uA, frames of 0 and 0.8 pC, settle and reset held 400 ns |
+| trim | 45 | 188 | Trim at 20, 65 and 110 uA at five corners, and 30 mismatch runs |
+| powerup | 5 | 508 | Supply ramp, 8 us in reset, trim at 65 uA, residual through VDUMP |
+| model | 5 | 463 | Block runs for the fit (sink, OTA gain, loop, trim window, comparator, noise, core frames), then the INL bench's frames |
+| trim_temp | 5 | 193 | Trim at 27 C, then the residual at -20 and 85 C |
+| untrimmed | 5 | 49 | Three frames at 110 uA with neither a trim nor a code load |
+| step | 5 | 98 | Full-scale frame at fixed codes, settle and reset held 400 ns |
+| inl | 5 | 214 | Nine frames from 0 to 0.8 pC |
+| residual | 5 | 95 | Frames with +3, 0 and -3 uA of residual |
+| loop | 5 | 22 | Tian probe at the inn/sum join, integrating and reset configurations |
+| noise | 5 | 31 | .noise of the integrating configuration, frame weighting in Python |
+| flow | 1 | 264 | fcf_ctrl through the OpenROAD flow, slow and fast corners |
+| logic, logic_reset | 1 each | 10, 1 | fcf_ctrl in Icarus |
+| sink_step, sink_dac | 5 each | 8, 4 | Sink current after a code change, sink steps |
 
-Against the CI run of 19 Dec, when only the core was drawn, the channel benches take about 1.5 times as long. One timing at tt, of the step bench's deck run by hand, took 40 s with the extracted sink and 33 s with the sink's schematic. The rest of the rise was not traced to its cause.
+`cosim_smoke` no longer runs in CI, because no row reads it. `make blocks` runs it.
 
 ## Files
 
