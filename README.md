@@ -171,7 +171,7 @@ The model and the logic have their own targets:
 
 ## Run times
 
-One ngspice thread a run. Times are wall-clock seconds of one run (the median), taken from the file times in each run's folder of the CI run on a clean clone on 20 Dec 2026 on 8 cores, with eight runs at a time. That `signoff run signoff/fcf.toml` took 46 minutes, of which the three planted faults took 228 s, and the six leaf configurations took about 2 minutes together. The whole of .ci/run took 49.1 minutes and 323 CPU minutes (user and system time of every process it ran). A first run of `make signoff` on the same design gave the same figures in every configuration and took 50 minutes.
+One ngspice thread a run. Times are wall-clock seconds of one run (the median), taken from the file times in each run's folder of the CI run on a clean clone on 20 Dec 2026 on 8 cores, with eight runs at a time. That `signoff run signoff/fcf.toml` took 46 minutes, of which the three planted faults took 228 s, and the checks of the six leaf configurations 3 minutes together. The whole of .ci/run took 49.1 minutes and 323 CPU minutes (user and system time of every process it ran). A first run of `make signoff` on the same design gave the same figures in every configuration and took 50 minutes.
 
 This misses the 70 CPU minutes that the project aims at. The machine of this run is slower than that of the run of 19 Dec: the trim deck alone took 92 s on one idle core and 188 s with eight runs at a time, where the earlier run took 49 s. The design's netlists are about as large as before (the trim deck of the former leaves took 104 s on the same idle core). Every channel deck now sets one ngspice thread, as the notes require. Before, ngspice loaded the devices on every core for no gain in wall-clock time, which doubled the CPU time of each run. The cost of the trim and powerup benches, whose dumps into VDUMP run on for 1 us, is left for the macro's CI.
 
