@@ -38,7 +38,7 @@ xcopy_reference copy_ibias copy_ibias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 a
 xcopy_ota copy_ib_ota copy_ibias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcopy_pfet_feed copy_mirror_gate copy_ibias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcopy_cascode_feed copy_cascode_gate copy_ibias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcopy_cascode_bias copy_cascode_gate copy_cascode_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcopy_cascode_bias copy_cascode_gate copy_cascode_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcopy_mirror_in copy_reference_drain copy_mirror_gate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=3 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
 xcopy_mirror_out copy_ib_sink copy_mirror_gate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=3 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
 xcopy_cascode_in copy_mirror_gate copy_cascode_gate copy_reference_drain vdd sky130_fd_pr__pfet_01v8 w=5 l=2 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
