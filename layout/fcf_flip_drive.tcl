@@ -241,14 +241,7 @@ pin vss metal1 [expr {$x1 + 1.0}] [expr {$y_vss - 0.115}] [expr {$x1 + 1.4}] [ex
 
 # ---------------------------------------------------------------- orientation
 # Turn the leaf upside down, so the outputs face the core's phase pins below it in the macro
-# Each device is added to the selection by name, because select area leaves out subcells drawn in this session.
-select top cell
-select area
-foreach instance [cellname list childinst fcf_flip_drive] {
-    select more cell $instance
-}
-puts "fcf_flip_drive: turning [llength [lindex [what -list] 2]] devices upside down"
-upsidedown
+turn_upside_down fcf_flip_drive
 
 # ---------------------------------------------------------------- output
 finish fcf_flip_drive

@@ -567,14 +567,7 @@ pins_at [list \
 
 # ---------------------------------------------------------------- orientation
 # Turn the leaf upside down, so the pins face the core above it in the macro
-# Each device is added to the selection by name, because select area leaves out subcells drawn in this session.
-select top cell
-select area
-foreach instance [cellname list childinst fcf_sink] {
-    select more cell $instance
-}
-puts "fcf_sink: turning [llength [lindex [what -list] 2]] devices upside down"
-upsidedown
+turn_upside_down fcf_sink
 
 # ---------------------------------------------------------------- output
 finish fcf_sink

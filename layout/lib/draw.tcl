@@ -279,6 +279,18 @@ proc pins_at {ports} {
     }
 }
 
+# Turn the whole cell upside down, devices with it
+# Each device is added to the selection by name, because select area leaves out subcells drawn in this session.
+proc turn_upside_down {cell} {
+    select top cell
+    select area
+    foreach instance [cellname list childinst $cell] {
+        select more cell $instance
+    }
+    puts "$cell: turning [llength [lindex [what -list] 2]] devices upside down"
+    upsidedown
+}
+
 # Save the top cell, write its GDS and leave Magic
 proc finish {cell} {
     select top cell
