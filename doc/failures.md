@@ -81,6 +81,7 @@ Cascode sizes were tried on the schematic with the extraction's wire capacitance
 | Dropping the output cascode with the old cascode bias left the input device 27 to 46 mV above saturation and the copy 5.6% high at ff_cold | The input device sat 0.12 V from its source while the output sat 0.2 to 0.6 V | The cascode bias pfet weakened from 2/1 to 1/1 |
 | The sample edge came 39.57 ns after `phs` fell at tt, 0.07 ns inside the row's 39.5 ns, and less at ss_cold | `sample` came from the logic's bridge without the kit buffer that delays `swin` on its way to the core | `sample` reaches the ADC through a kit buffer, as the control pins do. 39.63 ns at ss_cold |
 | The frame bench's sample measures printed `failed` after their figures | A `.meas` on the netlist runs twice in a run from a control block, and the second pass failed | The measures are in the control block |
+| The bias bench read the cascode bias pfet's margin from a 2/1 copy after the cell's device became 1/1 | The copies are written by hand beside the cell, and this one was not resized with it | Copy resized to 1/1. The smallest margin stays 81.9 mV, because that device has about 0.9 V of margin |
 | The channel decks took twice their wall-clock time in CPU time | They did not set `num_threads=1`, so ngspice loaded the devices on every core without running faster | Every deck sets one thread |
 
 ## Comparator and logic
