@@ -12,12 +12,6 @@ Xcore isig vdump vref inn sum out ib_ota phu phu_b phf phf_b rstn rstp phs phs_b
 Xcomparator vref out strobe dec vdd 0 fcf_comparator
 Cload out 0 0.5p
 
-* estimated wire loads between the leaves, as in fcf_channel, the strap's on the sum side
-Cw_in in 0 3f
-Cw_isig isig 0 20f
-Cw_out out 0 15f
-Cw_strap sum 0 3f
-
 * static controls through kit buffers, unflipped
 Vrst_drive rst_drive 0 {vdd * in_reset}
 Vswin_drive swin_drive 0 {vdd * in_window}

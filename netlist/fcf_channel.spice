@@ -9,24 +9,6 @@ Xsink isig ib_sink bias_fast c0 c1 c2 c3 f0 f1 f2 f3 vdd vss vsss fcf_sink
 Xdrive rst swin flip phu phu_b phf phf_b rstn rstp phs phs_b phd phd_b vdd vss fcf_flip_drive
 Xcore isig vdump vref sum sum out ib_ota phu phu_b phf phf_b rstn rstp phs phs_b phd phd_b vdd vss fcf_core
 
-* estimated wire loads between the leaves until the macro is drawn
-Cw_in in vss 3f
-Cw_isig isig vss 20f
-Cw_out out vss 15f
-Cw_strap sum vss 3f
-
-* estimated wire loads, the phase lines from the drivers into the core
-Cw_phu phu vss 8f
-Cw_phu_b phu_b vss 8f
-Cw_phf phf vss 8f
-Cw_phf_b phf_b vss 8f
-Cw_rstn rstn vss 5f
-Cw_rstp rstp vss 5f
-Cw_phs phs vss 4f
-Cw_phs_b phs_b vss 4f
-Cw_phd phd vss 4f
-Cw_phd_b phd_b vss 4f
-
 * residual sign: dec is high while out is below vref
 Xcomparator vref out strobe dec vdd vss fcf_comparator
 .ends fcf_channel
