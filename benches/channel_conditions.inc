@@ -1,5 +1,8 @@
 * Bench conditions for the whole channel
 
+* KLU sparse solver, about a fifth faster than the default on the channel
+.option klu
+
 .include supplies.inc
 .include control_buffers.inc
 

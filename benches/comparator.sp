@@ -15,13 +15,15 @@ rref ref_source inp 100
 cref inp 0 10p
 
 * Filter output on inn: the OTA's output seen through 1 kohm with the 0.5 pF
-* load. Steps land in the precharge half of each 20 ns strobe period.
+* load. Steps land in the precharge half of each 20 ns strobe period. The input
+* starts settled at +1 mV, so the two 1 mV decisions follow only a 2 mV step.
+* The recovery from a large overdrive is the comparator_recovery bench's.
 *   30 ns  -1 mV, dec rises      50 ns  +1 mV, dec falls
 *   70 ns  0.2 V                 90 ns  1.6 V
 *  110 ns  ramp 10 mV/ns with clk low, 130 ns the same with clk high
 *  170 ns  offset ramp from -25 mV to +25 mV over 100 strobes
-vinn_source inn_source 0 pwl(0 {vref+0.1}
-+ 21n {vref+0.1} 22n {vref-0.001} 41n {vref-0.001} 42n {vref+0.001}
+vinn_source inn_source 0 pwl(0 {vref+0.001}
++ 21n {vref+0.001} 22n {vref-0.001} 41n {vref-0.001} 42n {vref+0.001}
 + 61n {vref+0.001} 62n 0.2 81n 0.2 82n 1.6 101n 1.6 102n {vref}
 + 120.5n {vref} 129.5n {vref+0.09} 132n {vref+0.09} 139.5n {vref+0.165}
 + 141n {vref+0.165} 142n {vref-0.025} 160n {vref-0.025} 2160n {vref+0.025})
@@ -41,7 +43,7 @@ cdec dec 0 10f
 
 .tran 50p 2.2u
 
-* decision delay for 1 mV of overdrive, each sign
+* decision delay for 1 mV of settled input, each sign
 .meas tran delay_plus trig v(clk) val={vdd/2} td=25n rise=1 targ v(dec) val={vdd/2} td=25n rise=1
 .meas tran delay_minus trig v(clk) val={vdd/2} td=45n rise=1 targ v(dec) val={vdd/2} td=45n fall=1
 .meas tran delay_plus_1mv_ns param='delay_plus*1e9'

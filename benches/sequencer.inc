@@ -1,7 +1,12 @@
 * Sequencer through d_cosim
 
 * 100 MHz clock, gated by run so that a bench can hold a phase
-Vclock clock_free 0 PULSE(0 {vdd} 5n 0.1n 0.1n 4.9n 10n)
+* The clock is a digital oscillator, rising at 5 ns and every 10 ns after. An analog
+* pulse source would force the solver onto two short edges every 5 ns for nothing.
+Vclock_control clock_control 0 1
+aclock clock_control clock_free_d clock_oscillator
+.model clock_oscillator d_osc cntl_array=[0 2] freq_array=[100e6 100e6] duty_cycle=0.5 init_phase=0
++ rise_delay=10p fall_delay=10p
 * rst_n rises at 2 ns, and the logic leaves reset on the edge at 25 ns, after its synchroniser's two edges
 .param reset_release=2n
 Vrst_n rst_n 0 PWL(0 0 {reset_release} 0 {reset_release + 0.1n} {vdd})
@@ -12,7 +17,7 @@ Vtrim trim 0 {vdd * trim_request}
 Vload load 0 0
 
 * into the logic
-ato_logic [clock_free run rst_n trim dec load] [clock_free_d run_d rst_n_d trim_d dec_d load_d] to_logic
+ato_logic [run rst_n trim dec load] [run_d rst_n_d trim_d dec_d load_d] to_logic
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 aclock_gate [clock_free_d run_d] clock_d clock_gate
 .model clock_gate d_and rise_delay=10p fall_delay=10p

@@ -7,15 +7,15 @@
 .param vdd=1.8 vref=1.15 isensor=65u
 
 * Trim ends at 1065 ns. The clock then stops in the settle phase of frame 0 (1235 ns on)
-* so that the input dumps into VDUMP for 1 us.
+* so that the input dumps into VDUMP. The dump current is flat within 1 nA from 1300 ns.
 Vrun run 0 PWL(0 {vdd} 1242n {vdd} 1242.2n 0)
 
-.tran 0.1n 2250n 0 0.5n
+.tran 0.1n 1500n 0 3n
 .save v(xdut.sum) i(Vdump_src) v(c0) v(c1) v(c2) v(c3) v(f0) v(f1) v(f2) v(f3) v(done)
 
 .control
 set num_threads=1
-echo "trim: search at the sensor current, then 1 us of dumping"
+echo "trim: search at the sensor current, then 250 ns of dumping"
 run
 
 * codes found
@@ -28,8 +28,8 @@ meas tran fine find fine_code at=1240n
 * peak of the summing node during the search
 meas tran sum_peak_v max v(xdut.sum) from=25n to=1065n
 
-* residual: mean current into VDUMP over the last 500 ns of the dump
-meas tran dumped avg i(Vdump_src) from=1750n to=2250n
+* residual: mean current into VDUMP over the last 200 ns of the dump
+meas tran dumped avg i(Vdump_src) from=1300n to=1500n
 let residual_signed_ua = dumped * 1e6
 let residual_ua = abs(residual_signed_ua)
 echo "residual_signed_ua = $&residual_signed_ua"
