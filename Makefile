@@ -37,7 +37,7 @@ signoff: setup all layout
 	if test -n "$$failed"; then echo "signoff: failed:$$failed"; exit 1; fi
 
 # Block benches at typical
-BLOCK_BENCHES := ota_gain ota_loop ota_step ota_bias flip_switch sink_dac sink_step sink_noise cascode comparator cosim_smoke
+BLOCK_BENCHES := ota_gain ota_loop ota_step ota_bias flip_switch sink_dac sink_step sink_noise cascode comparator comparator_recovery cosim_smoke
 blocks: setup all leaves
 	for bench in $(BLOCK_BENCHES); do signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; done
 
@@ -85,7 +85,7 @@ layout-plot: layout
 # Every run goes ahead after a failure, so that one pass lists them all, and the target fails at the end.
 CROSSED_CONFIG := crossed/fcf_crossed.toml
 CROSSED_CORNERS := ss_cold_1v89 ff_hot_1v71 ss_hot_rc_low ss_cold_rc_low ff_hot_rc_high ff_cold_rc_high sf_hot sf_cold fs_hot fs_cold
-CROSSED_BENCHES := $(BLOCK_BENCHES) step loop
+CROSSED_BENCHES := $(BLOCK_BENCHES) step loop frame
 .PHONY: crossed
 crossed: setup all
 	for leaf in $(LAYOUT_LEAVES); do test -f build/layout/$$leaf.gds || $(MAKE) layout-$$leaf || exit 1; done

@@ -72,9 +72,9 @@ def header_at(header, temperature):
 
 
 def supplied_by_signoff(path):
-    """Cell schematics and kit libraries, which the signoff netlist already holds."""
+    """Cell schematics, fcf_channel and kit libraries, which the signoff netlist already holds."""
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")).resolve()
-    return path.is_relative_to(ROOT / "cells") or path.is_relative_to(kit)
+    return path.is_relative_to(ROOT / "cells") or path.is_relative_to(ROOT / "netlist") or path.is_relative_to(kit)
 
 
 def bench_body(path, nested=False):

@@ -14,7 +14,6 @@ def residual_deck(header, netlist, bits):
                              for name, temperature in TEMPERATURES.items())
     return f"""* Residual at fixed codes
 {header}.include "{netlist}"
-.include {ROOT}/netlist/fcf_channel.spice
 .include {ROOT}/benches/channel_conditions.inc
 .param vref=1.15 isensor=65u
 
