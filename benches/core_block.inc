@@ -1,5 +1,8 @@
 * Filter core with its drive, bias and comparator load
 
+* KLU sparse solver, as for the whole channel
+.option klu
+
 .include supplies.inc
 
 * sensor source unused here, returned to ground

@@ -14,7 +14,7 @@
 Vrun run 0 PWL(0 {vdd} 1717n {vdd} 1717.2n 0 2072n 0 2072.2n {vdd} 2092n {vdd} 2092.2n 0 2452n 0 2452.2n {vdd})
 Isignal 0 in PWL(0 0 1388n 0 1390n 16u 1475n 16u 1477n 0 1608n 0 1610n 16u 1695n 16u 1697n 0)
 
-.tran 0.1n 2500n 0 0.2n
+.tran 0.1n 2500n 0 1n
 .save v(out) v(swin) v(rst) v(flip) i(Vsupply) v(vdd_src) v(sample) v(xdut.phs) v(xdut.rstn)
 
 .control

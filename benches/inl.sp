@@ -10,7 +10,7 @@
 * one warm-up frame, then 0 to 0.8 pC in steps of 0.1 pC (2 uA over 50 ns)
 Bsignal 0 in I = 2u * max(floor(time / 220n) - 1, 0) * v(sig_window)
 
-.tran 0.1n 2200n 0 0.2n
+.tran 0.1n 2200n 0 1n
 .save v(out)
 
 .control

@@ -18,7 +18,7 @@ Iresidual 0 isig PWL(0 0 450n 0 452n {residual} 670n {residual} 672n 0 890n 0 89
 * signal in window 2 of the last frame only
 Bsignal 0 isig I = {signal} * v(sig_window) * (time > 1120n)
 
-.tran 0.1n 1320n 0 0.2n
+.tran 0.1n 1320n 0 1n
 .save v(out) i(Vdump_src) v(sig_window)
 
 .control

@@ -19,7 +19,7 @@ Vstrobe_drive strobe_drive 0 0
 Vfast_drive fast_drive 0 0
 Iresidual 0 isig 0
 
-.tran 0.1n 110n 0 0.2n
+.tran 0.1n 110n 0 1n
 .save v(out)
 
 .control

@@ -10,7 +10,7 @@
 * residual steps in reset: warm-up 0, then +3, 0 and -3 uA, no signal
 Iresidual 0 in PWL(0 0 230n 0 232n 3u 450n 3u 452n 0 670n 0 672n -3u)
 
-.tran 0.1n 880n 0 0.2n
+.tran 0.1n 880n 0 1n
 .save v(out) i(Vdump_src)
 
 .control

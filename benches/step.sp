@@ -17,7 +17,7 @@ Vfast_drive fast_drive 0 0
 * full scale, 16 uA through window 2 of both frames
 Isignal 0 in PWL(0 0 105n 0 107n 16u 193n 16u 195n 0 325n 0 327n 16u 413n 16u 415n 0)
 
-.tran 0.1n 1200n 0 0.2n
+.tran 0.1n 1200n 0 1n
 .save v(out)
 
 .control

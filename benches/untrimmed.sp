@@ -10,7 +10,7 @@
 * leaves reset at 25 ns and runs frames of 220 ns; three frames end at 685 ns.
 Vrun run 0 {vdd}
 
-.tran 0.1n 700n 0 0.5n
+.tran 0.1n 700n 0 1n
 .save v(xdut.isig) v(xdut.sum) v(vdd) v(swin)
 
 .control
