@@ -6,6 +6,10 @@
 .include sequencer.inc
 .param vdd=1.8 vref=1.15 isensor=65u
 
+* ngspice cuts trtol from 7 to 1 wherever a code model is present. The search and
+* the dump keep their codes and move the residual by under 1 nA at 7, in 40% less time.
+.option xtrtol=7
+
 * The supply ramps over 1 us and rst_n is released 8 us later, the earliest that the
 * datasheet allows. The trim ends about 1065 ns after that, the clock stops in the
 * settle phase 1240 ns after it, and the input then dumps into VDUMP.

@@ -6,6 +6,10 @@
 .include sequencer.inc
 .param vdd=1.8 vref=1.15 isensor=65u
 
+* ngspice cuts trtol from 7 to 1 wherever a code model is present. The search and
+* the dump keep their codes and move the residual by under 1 nA at 7, in 40% less time.
+.option xtrtol=7
+
 * Trim ends at 1065 ns. The clock then stops in the settle phase of frame 0 (1235 ns on)
 * so that the input dumps into VDUMP. The dump current is flat within 1 nA from 1300 ns.
 Vrun run 0 PWL(0 {vdd} 1242n {vdd} 1242.2n 0)
