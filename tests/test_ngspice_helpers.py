@@ -2,7 +2,7 @@
 
 import pytest
 
-from scripts.ngspice import SimulationError, bench_body, header_at, read_columns, read_values
+from scripts.ngspice import ROOT, SimulationError, bench_body, header_at, read_columns, read_values
 from scripts.trim_temp import code_bits, drift
 
 
@@ -51,6 +51,13 @@ def test_bench_body_reads_includes(tmp_path):
     body = bench_body(tmp_path / "deck.sp")
     assert "R1 a b 1k" in body and "C1 a 0 1p" in body
     assert "Title" not in body and ".lib" not in body and "R9" not in body
+
+
+# fcf_channel and the leaves come from the signoff netlist, never from the deck's includes
+def test_bench_body_leaves_out_cells():
+    body = bench_body(ROOT / "benches/trim.sp")
+    assert ".subckt fcf_channel" not in body.lower() and ".subckt fcf_core" not in body.lower()
+    assert "Vdump_src" in body
 
 
 # bit order: c0 first, so coarse 1011 and fine 0110
