@@ -56,15 +56,17 @@ mismatch: setup all leaves
 
 # Drawn leaves, each by its own Magic script from the kit's device generators
 # Each leaf is drawn in a folder of its own, because the generated device cells share names.
-LAYOUT_LEAVES := $(basename $(notdir $(wildcard layout/fcf_*.tcl)))
+# The macro's script is no leaf: it is drawn after them, from their GDS.
+LAYOUT_LEAVES := $(filter-out fcf_channel,$(basename $(notdir $(wildcard layout/fcf_*.tcl))))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout:
 	rm -rf build/layout
 	for leaf in $(LAYOUT_LEAVES); do $(MAKE) --no-print-directory layout-$$leaf || exit 1; done
+	$(MAKE) --no-print-directory layout-macro
 
 # Leaves that are missing or older than their scripts, for the targets that simulate them
 LAYOUT_GDS := $(LAYOUT_LEAVES:%=build/layout/%.gds)
-.PHONY: leaves
+.PHONY: leaves layout-macro layout-fcf_channel channel-plot
 leaves: $(LAYOUT_GDS)
 build/layout/%.gds: layout/%.tcl layout/lib/draw.tcl
 	$(MAKE) --no-print-directory layout-$*
@@ -77,9 +79,26 @@ layout-%: layout/%.tcl layout/lib/draw.tcl
 	test -f build/layout/$*/$*.gds || { tail -20 build/layout/$*/magic.log; exit 1; }
 	cp build/layout/$*/$*.gds build/layout/
 
+# The channel macro from the drawn leaves, with its LEF abstract
+build/layout/fcf_channel.gds: $(LAYOUT_GDS) layout/fcf_channel.tcl layout/lib/draw.tcl
+	$(MAKE) --no-print-directory layout-macro
+
+layout-fcf_channel: layout-macro
+layout-macro:
+	rm -rf build/layout/fcf_channel build/layout/fcf_channel.gds build/layout/fcf_channel.lef
+	mkdir -p build/layout/fcf_channel
+	cd build/layout/fcf_channel && $(MAGIC) ../../../layout/fcf_channel.tcl < /dev/null > magic.log 2>&1
+	test -f build/layout/fcf_channel/fcf_channel.gds || { tail -20 build/layout/fcf_channel/magic.log; exit 1; }
+	grep "fcf_channel:" build/layout/fcf_channel/magic.log
+	cp build/layout/fcf_channel/fcf_channel.gds build/layout/fcf_channel/fcf_channel.lef build/layout/
+
 # Picture of the drawn leaves at one scale, for the documents
 layout-plot: layout
 	$(PYTHON) scripts/plot_layout.py doc/leaves_layout.png $(foreach leaf,$(LAYOUT_LEAVES),build/layout/$(leaf).gds) --scale 3
+
+# Picture of the channel macro with its leaves outlined, at the leaves' scale
+channel-plot: build/layout/fcf_channel.gds
+	$(PYTHON) scripts/plot_layout.py doc/channel_layout.png build/layout/fcf_channel.gds --scale 3 --outline
 
 # Short benches at the crossed corners, one run at a time, outside CI
 # Every run goes ahead after a failure, so that one pass lists them all, and the target fails at the end.
