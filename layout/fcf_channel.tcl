@@ -62,11 +62,17 @@ proc across {x1 x2 y} { seg metal2 $x1 $y $x2 $y 0.3 }
 proc updown {x y1 y2} { seg metal3 $x $y1 $x $y2 0.3 }
 proc turn {x y} { cut 2 $x $y }
 
+# Via from metal3 to metal4, its metal3 landing large enough for area and enclosure
+proc via34 {x y} {
+    cut 3 $x $y
+    rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+}
+
 # Stacked vias from a metal1 rail to metal5
 proc stack {x y} {
     cut 1 $x $y
     cut 2 $x $y
-    cut 3 $x $y
+    via34 $x $y
     rect metal4 [expr {$x - 0.75}] [expr {$y - 0.75}] [expr {$x + 0.75}] [expr {$y + 0.75}]
     rect via4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
     rect metal5 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
@@ -76,7 +82,7 @@ proc stack {x y} {
 proc stack4 {x y} {
     cut 1 $x $y
     cut 2 $x $y
-    cut 3 $x $y
+    via34 $x $y
     rect metal4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
 }
 
@@ -154,7 +160,7 @@ set y_out_line [ay fcf_core 0 31.8]
 seg metal4 0.2 $y_out_line $core_x $y_out_line 0.4
 lassign [at fcf_comparator 4.6 0.2] x_cmp_inn y_cmp_in
 cut 3 $x_cmp_inn $y_out_line
-updown $x_cmp_inn $y_cmp_in $y_out_line
+rect metal3 [expr {$x_cmp_inn - 0.2}] $y_cmp_in [expr {$x_cmp_inn + 0.2}] [expr {$y_out_line + 0.3}]
 
 # ---------------------------------------------------------------- references
 # vref from the core's pin, left to the comparator's inp and right to its lane
@@ -170,7 +176,7 @@ turn $x_vref_gap $y_vref_top
 lassign [at fcf_comparator -4.6 0.2] x_cmp_inp
 across $x_cmp_inp $x_vref_gap $y_vref_top
 turn $x_cmp_inp $y_vref_top
-updown $x_cmp_inp $y_cmp_in $y_vref_top
+rect metal3 [expr {$x_cmp_inp - 0.2}] $y_cmp_in [expr {$x_cmp_inp + 0.2}] [expr {$y_vref_top + 0.2}]
 turn $lane(vref) $track(vref)
 updown $lane(vref) 0.15 $track(vref)
 
@@ -354,7 +360,7 @@ foreach name [array names strap] {
 }
 
 # Comparator rails
-foreach x {-9.0 -13.0 8.0} {
+foreach x {-14.3 -9.2 9.2} {
     stack [ax fcf_comparator $x 0] $strap(vdd_low)
     stack [ax fcf_comparator $x 0] $strap(vss_low)
 }
@@ -370,7 +376,7 @@ rect metal5 [expr {$x_spur - 0.8}] $strap(vss_low) [expr {$x_spur + 0.8}] $y_rai
 # Bias rails: vdd where the strap crosses, vss through a metal4 spur up to its strap
 lassign [at fcf_bias [expr {115.5 - $strap(vdd_low)}] 30.14] x_rail
 stack $x_rail $strap(vdd_low)
-lassign [at fcf_bias 2.0 -0.03] x_rail y_rail
+lassign [at fcf_bias 15.5 -0.03] x_rail y_rail
 stack4 $x_rail $y_rail
 seg metal4 $x_rail $y_rail $x_rail $strap(vss_low) 0.6
 via45 $x_rail $strap(vss_low)
@@ -388,12 +394,16 @@ via45 $x_rail $strap(vdd_low)
 # Sink vsss on its own strap
 lassign [at fcf_sink 118.07 118.41] x_pin y_pin
 updown $x_pin $y_pin $strap(vsss)
-cut 3 $x_pin $strap(vsss)
+via34 $x_pin $strap(vsss)
 via45 $x_pin $strap(vsss)
 
-# Flip driver rails where the upper straps cross them
-stack [ax fcf_flip_drive [expr {197.0 - $strap(vdd_top)}] -0.03] $strap(vdd_top)
-stack [ax fcf_flip_drive [expr {197.0 - $strap(vss_top)}] 15.15] $strap(vss_top)
+# Flip driver vdd on its rail beside the strap, vss through the tap ring's top side
+lassign [at fcf_flip_drive 7.0 -0.03] x_rail y_rail
+stack $x_rail $y_rail
+set x_ring 182.0
+set y_ring [lindex $ring_drive 3]
+stack $x_ring $y_ring
+rect metal5 [expr {$x_ring - 0.8}] $strap(vss_top) [expr {$x_ring + 0.8}] $y_ring
 
 # Join the upper and lower straps near the right edge on metal4
 foreach {low high x} [list $strap(vdd_low) $strap(vdd_top) 196.2 $strap(vss_low) $strap(vss_top) 198.2] {
