@@ -27,7 +27,7 @@ meas tran in_before_v find v(in) at=99.9n
 meas tran in_after_v find v(in) at=159.9n
 let in_target_v = in_before_v + 0.632 * (in_after_v - in_before_v)
 meas tran crossing_s when v(in)=in_target_v rise=1 from=100n
-let input_tau_ns = (crossing_s - 100.01e-9) * 1e9
+let input_tau_ns = (crossing_s - 100.005e-9) * 1e9
 let in_step_mv = (in_after_v - in_before_v) * 1e3
 echo "in_step_mv = $&in_step_mv"
 echo "input_tau_ns = $&input_tau_ns"
