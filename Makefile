@@ -64,10 +64,10 @@ layout:
 	for leaf in $(LAYOUT_LEAVES); do $(MAKE) --no-print-directory layout-$$leaf || exit 1; done
 	$(MAKE) --no-print-directory layout-macro
 
-# Leaves that are missing or older than their scripts, for the targets that simulate them
+# Leaves and macro that are missing or older than their scripts, for the targets that simulate them
 LAYOUT_GDS := $(LAYOUT_LEAVES:%=build/layout/%.gds)
 .PHONY: leaves layout-macro layout-fcf_channel channel-plot
-leaves: $(LAYOUT_GDS)
+leaves: $(LAYOUT_GDS) build/layout/fcf_channel.gds
 build/layout/%.gds: layout/%.tcl layout/lib/draw.tcl
 	$(MAKE) --no-print-directory layout-$*
 
@@ -106,8 +106,7 @@ CROSSED_CONFIG := crossed/fcf_crossed.toml
 CROSSED_CORNERS := ss_cold_1v89 ff_hot_1v71 ss_hot_rc_low ss_cold_rc_low ff_hot_rc_high ff_cold_rc_high sf_hot sf_cold fs_hot fs_cold
 CROSSED_BENCHES := $(BLOCK_BENCHES) step loop frame
 .PHONY: crossed
-crossed: setup all
-	for leaf in $(LAYOUT_LEAVES); do test -f build/layout/$$leaf.gds || $(MAKE) layout-$$leaf || exit 1; done
+crossed: setup all leaves
 	mkdir -p build/crossed
 	rm -f build/crossed/failed.txt
 	for corner in $(CROSSED_CORNERS); do \
