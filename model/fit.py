@@ -165,10 +165,10 @@ def fit(folder, header, netlist, corner, temperature):
 
 
 def transistor_frames(folder, header, netlist):
-    """Settled outputs of the channel at the five charges, from the INL bench's frames."""
+    """Settled outputs of the channel at the five charges."""
     deck = f"* Channel frames for the model\n.include \"{header}\"\n.include \"{netlist}\"\n"
-    values = read_values(run_deck(folder / "frames.sp", deck + bench_body(ROOT / "benches/inl.sp") + ".end\n"))
-    return need(values, [f"out{round(charge / 0.1e-12)}" for charge in FRAME_CHARGES], "inl")
+    values = read_values(run_deck(folder / "frames.sp", deck + bench_body(ROOT / "benches/model_frames.sp") + ".end\n"))
+    return need(values, [f"out{round(charge / 0.1e-12)}" for charge in FRAME_CHARGES], "model_frames")
 
 
 def compare(parameters, outputs):
