@@ -26,7 +26,7 @@ Xreset top bot rstn rstp vdd vss core_tg_reset
 
 * input steering
 Xsteer_sum isig sum phs phs_b vdd vss core_tg_steer
-Xsteer_dump isig vdump phd phd_b vdd vss core_tg_steer
+Xsteer_dump isig vdump phd phd_b vdd vss core_tg_dump
 .ends fcf_core
 
 * Flip gate on the top plate
@@ -54,3 +54,11 @@ Xp a gp b vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 p
 Xn a gn b vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ minimum, keeps C on isig small
 Xp a gp b vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ feeds a current, so ohms matter little
 .ends core_tg_steer
+
+* Dump gate
+* The cascode sees this gate's resistance divided by its own gm*ro, so the pfet is wider than the
+* steering gate's to keep the input time constant short while the channel sits in reset.
+.subckt core_tg_dump a b gn gp vdd vss
+Xn a gn b vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ minimum, off at ss_hot near 1.15 V, so width here buys no time constant
+Xp a gp b vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ about 90 ps under the input time constant limit at ss_hot; isig on the shared drain
+.ends core_tg_dump

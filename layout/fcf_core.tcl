@@ -9,6 +9,8 @@ set switch(reset_n)  {4 0.15 1}
 set switch(reset_p)  {10 0.15 2}
 set switch(steer_n)  {0.65 0.15 1}
 set switch(steer_p)  {2 0.15 1}
+set switch(dump_n)   {0.65 0.15 1}
+set switch(dump_p)   {4 0.15 2}
 
 # Feedback and compensation capacitor sides (um)
 set cf_side 21.30
@@ -524,8 +526,8 @@ trunk $t_rstp $y_rstp $top_edge
 # Input steering right of Cf: sum side first, dump side last
 mos steer_sum_n nfet_01v8 $switch(steer_n) 107.9 $cy
 mos steer_sum_p pfet_01v8 $switch(steer_p) [expr {[right steer_sum_n] + 3.0}] $cy
-mos steer_dump_p pfet_01v8 $switch(steer_p) [expr {[right steer_sum_p] + 1.0}] $cy
-mos steer_dump_n nfet_01v8 $switch(steer_n) [expr {[right steer_dump_p] + 3.0}] $cy
+mos steer_dump_p pfet_01v8 $switch(dump_p) [expr {[right steer_sum_p] + 1.0}] $cy
+mos steer_dump_n nfet_01v8 $switch(dump_n) [expr {[right steer_dump_p] + 3.0}] $cy
 set ys {}
 foreach name {steer_sum_n steer_sum_p steer_dump_p steer_dump_n} {
     lassign [bbox $name] a b c d
@@ -550,11 +552,12 @@ strap steer_sum_p {0} $y_low [sx steer_sum_n 0]
 cut 2 $t_sum $y_low
 strap steer_sum_n {1} $cy
 strap steer_sum_p {1} $cy
-strap steer_dump_p {0} $cy
+# The dump pfet has two fingers with isig on their shared middle stripe, to keep isig light
+strap steer_dump_p {1} $cy
 strap steer_dump_n {0} $cy [sx steer_sum_n 1]
 cut 2 $t_isig $cy
 seg metal2 [sx steer_dump_n 1] $y_low $t_vdump $y_low
-strap steer_dump_p {1} $y_low [sx steer_dump_n 1]
+strap steer_dump_p {0 2} $y_low [sx steer_dump_n 1]
 cut 2 $t_vdump $y_low
 trunk $t_isig $y_bottom_pin $cy
 trunk $t_vdump $y_bottom_pin $y_low
