@@ -32,7 +32,7 @@ unit: setup all
 test: unit signoff
 
 # Every configuration runs, and the target fails at the end if any did not pass
-# Four runs at a time cost about a fifth less CPU time than eight, which contend for memory.
+# Four runs at a time take less CPU time than eight, which contend for memory.
 SIGNOFF_JOBS ?= 4
 signoff: setup all layout
 	failed=""; for config in $(CONFIGS); do signoff run -j $(SIGNOFF_JOBS) $$config || failed="$$failed $$config"; done; \
