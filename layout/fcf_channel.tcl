@@ -93,7 +93,7 @@ proc via45 {x y} {
     rect metal5 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
 }
 
-# ---------------------------------------------------------------- floorplan
+# Place the leaves
 # The sink lies below the core, mirrored so that its isig pin sits under the core's, with its
 # codes facing the channel between them. The cascode and the flip drivers stand right of the core,
 # the comparator left of it beside out, and the bias below the comparator.
@@ -133,7 +133,7 @@ set lane(vref) 68.5
 set lane(vdump) 69.2
 set lane(vcasc) 69.9
 
-# ---------------------------------------------------------------- isig
+# Join isig
 # One metal3 trunk from the sink's pin straight up to the core's, and a metal2 branch to the cascode
 set x_isig [ax fcf_core 112.2 0]
 updown $x_isig [ay fcf_sink 0 118.41] [ay fcf_core 0 -1.8]
@@ -142,7 +142,7 @@ turn $x_isig $track(isig)
 across $x_isig $x_casc $track(isig)
 seg metal2 $x_casc $track(isig) $x_casc $y_casc 0.3
 
-# ---------------------------------------------------------------- inn and sum
+# Strap inn to sum
 # Strap the two pins at the core's edge, and carry the core's vss guard lines round it
 set x_inn [ax fcf_core 105.2 0]
 set x_sum [ax fcf_core 106.0 0]
@@ -154,7 +154,7 @@ foreach x [list $x_guard_left $x_guard_right] {
 }
 rect metal3 [expr {$x_guard_left - 0.2}] [expr {$core_bottom - 1.8}] [expr {$x_guard_right + 0.2}] [expr {$core_bottom - 1.4}]
 
-# ---------------------------------------------------------------- out
+# Route out
 # Metal4 from the core's pin to the left edge, dropping to the comparator's inn on the way
 set y_out_line [ay fcf_core 0 31.8]
 seg metal4 0.2 $y_out_line $core_x $y_out_line 0.4
@@ -162,7 +162,7 @@ lassign [at fcf_comparator 4.6 0.2] x_cmp_inn y_cmp_in
 cut 3 $x_cmp_inn $y_out_line
 rect metal3 [expr {$x_cmp_inn - 0.2}] $y_cmp_in [expr {$x_cmp_inn + 0.2}] [expr {$y_out_line + 0.3}]
 
-# ---------------------------------------------------------------- references
+# Route the references
 # vref from the core's pin, left to the comparator's inp and right to its lane
 set x_vref_core [ax fcf_core 7.2 0]
 set x_vref_gap 35.3
@@ -208,7 +208,7 @@ across $lane(vcasc) $x_vcasc $track(vcasc)
 turn $lane(vcasc) $track(vcasc)
 updown $lane(vcasc) 0.15 $track(vcasc)
 
-# ---------------------------------------------------------------- bias lines
+# Route the bias lines
 # ib_ota up the gap between the comparator and the core to the core's ib pin
 lassign [at fcf_bias -3.3 2.61] x_pin y_pin
 set x_ib_ota 36.0
@@ -232,7 +232,7 @@ across $x_pin $x_sink $track(ib_sink)
 turn $x_sink $track(ib_sink)
 updown $x_sink $y_sink $track(ib_sink)
 
-# ---------------------------------------------------------------- codes and controls
+# Route codes and controls
 # Codes from the sink's pins up to their tracks and on to the right edge
 foreach {code x} {bias_fast 2.6 c3 11.2 c2 21.0 c1 26.5 c0 30.7 f3 34.9 f2 39.1 f1 43.3 f0 47.5} {
     lassign [at fcf_sink $x 118.41] x_pin y_pin
@@ -274,7 +274,7 @@ across $x_dec [expr {$width - 0.15}] $y_dec
 set edge(strobe) $y_strobe
 set edge(dec) $y_dec
 
-# ---------------------------------------------------------------- phase lines
+# Route the phase lines
 # Each line leaves the flip drivers' left edge, rises in its own metal3 lane beside the core,
 # crosses above the core on metal2 and drops onto the core's pin. The innermost lane serves the
 # pin nearest the corner, so no line crosses another.
@@ -325,7 +325,7 @@ foreach {a b} {phu phu_b phf phf_b phs phs_b phd phd_b rstn rstp} {
     puts [format "fcf_channel: %s %.2f um, %s %.2f um" $a $drawn($a) $b $drawn($b)]
 }
 
-# ---------------------------------------------------------------- substrate taps
+# Tie the substrate
 # vss tap rings round the comparator and the flip drivers, tied to each leaf's vss rail
 lassign [at fcf_comparator 13.8 50.965] cx1 cy1
 lassign [at fcf_comparator -18.1 -0.2] cx2 cy2
@@ -348,7 +348,7 @@ lassign [at fcf_cascode 8.085 -1.8] x_pin y_pin
 seg metal2 $x_pin $y_pin $x_pin [lindex $ring_drive 1] 0.3
 cut 1 $x_pin [lindex $ring_drive 1]
 
-# ---------------------------------------------------------------- supplies
+# Draw the supply straps
 # Metal5 straps from edge to edge, none across the core's shield or the bump pad
 set strap(vdd_low) [ay fcf_comparator 0 50.7]
 set strap(vsss) 120.3
@@ -412,7 +412,7 @@ foreach {low high x} [list $strap(vdd_low) $strap(vdd_top) 196.2 $strap(vss_low)
     seg metal4 $x $low $x $high 0.8
 }
 
-# ---------------------------------------------------------------- ports
+# Label the ports
 # Every port on metal at the edge, in the schematic's order; in is the cascode's bump pad
 proc edge_pin {name index layer x y} {
     pin $name $layer [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}] $index
@@ -442,8 +442,8 @@ pin vdd metal5 0 [expr {$strap(vdd_top) - 1.0}] 1.6 [expr {$strap(vdd_top) + 1.0
 pin vss metal5 0 [expr {$strap(vss_low) - 1.0}] 1.6 [expr {$strap(vss_low) + 1.0}] 22
 pin vsss metal5 0 [expr {$strap(vsss) - 1.0}] 1.6 [expr {$strap(vsss) + 1.0}] 23
 
-# ---------------------------------------------------------------- output
+# Write GDS and LEF
 select top cell
 gds write fcf_channel.gds
-lef write fcf_channel.lef
+lef write fcf_channel.lef -pinonly
 quit -noprompt
