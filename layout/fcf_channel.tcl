@@ -445,5 +445,5 @@ pin vsss metal5 0 [expr {$strap(vsss) - 1.0}] 1.6 [expr {$strap(vsss) + 1.0}] 23
 # Write GDS and LEF
 select top cell
 gds write fcf_channel.gds
-lef write fcf_channel.lef -pinonly
+lef write fcf_channel.lef -hide
 quit -noprompt
