@@ -5,8 +5,9 @@ The plan was reviewed before any design work, by reviewers who had only the requ
 They worked concrete cases through it and reported the faults below, each with the case that fails.
 A second reading of the plan added the last two rows. Each fix is in the design, and each row names the
 bench or run that now covers it. Rows 17 to 21 came from the review of the model, the logic bench and the
-planted faults, rows 22 and 23 from the review of the drawn core, and rows 24 to 34 from the review of the
-drawn leaves before they are assembled into one macro.
+planted faults, rows 22 and 23 from the review of the drawn core, rows 24 to 34 from the review of the
+drawn leaves before they are assembled into one macro, and row 35 from a pass of the crossed corners with
+every leaf drawn.
 
 .. list-table::
    :header-rows: 1
@@ -227,11 +228,12 @@ drawn leaves before they are assembled into one macro.
        pfet in fcf_bias and a 12/1 nfet in fcf_core, so a macro that reads both leaves keeps the first
        and one leaf carries the other's devices
      - High
-     - Each generated device cell carries its leaf's name (``fcf_bias_mirror``). The macro script
-       that fails on a cell that already existed, and its own make target after the leaves, come with
-       the macro
-     - ``make layout`` draws the six leaves, and no cell name appears in two of their GDS files. Closed
-       by the macro's LVS and its make target, once the macro is drawn
+     - Each generated device cell carries its leaf's name (``fcf_bias_mirror``). layout/fcf_channel.tcl
+       stops without writing a GDS when Magic reports a cell that already existed, and the macro has
+       its own make target, which ``make layout`` and the planted faults' build run after the leaves
+     - The macro's LVS in ``signoff run signoff/fcf_channel.toml`` in the CI run. The script was also
+       run with the cascode's GDS in place of the bias block's: it named the repeated cell and wrote
+       no GDS
    * - 27
      - ``inn`` and ``sum`` were at least 100 um apart on the core and joined by an ideal node in
        fcf_channel, and the ``sum`` trunk ran 1.6 um from Cf's flipping bottom plate for 22 um with no
@@ -283,9 +285,11 @@ drawn leaves before they are assembled into one macro.
        netlist/fcf_channel.spice as well, and ngspice keeps the first of two subcircuits with one name
        without a word. loop and noise compose the leaves to break the loop at ``inn``
      - Medium
-     - Comes with the macro: model and trim_temp name fcf_channel and take it from the sign-off
-       command alone, and loop and noise stay on the leaves' extractions
-     - Closed by the macro's CI run, whose decks hold one fcf_channel
+     - model and trim_temp name fcf_channel in their cell lists and take it from the sign-off command
+       alone: their decks drop the project's netlist/ as they drop cells/. loop and noise stay on the
+       leaves' extractions
+     - The CI run, whose decks hold one fcf_channel, the extracted macro. A test of the scripts checks
+       that a bench body read for a command bench holds no fcf_channel or leaf
    * - 33
      - The leaves' pins did not face their neighbours: the sink's ``isig`` was 20 um inside its edge,
        the core's ``out`` 26.7 um inside, and fcf_flip_drive's outputs came in another order than the
@@ -305,3 +309,15 @@ drawn leaves before they are assembled into one macro.
      - ``logic`` fails 4 of its idle frames on the former logic. Own row ``untrimmed_input``: three
        untrimmed frames at 110 uA at every corner keep ``isig`` and ``sum`` below vdd + 0.3 V (0.45 V
        of margin at ss_cold, against -0.47 V with the former logic)
+   * - 35
+     - At ff_hot_rc_high the comparator bench decided its 1 mV inputs only at the third strobe
+       (40.6 ns), because 8 ns before them the bench had held a 100 mV input and the preamplifier
+       recovers with a time constant of about 1.6 ns. The bench mixed the decision delay with the
+       recovery, and nothing showed the time that the trim leaves after a large excursion
+     - Medium
+     - The comparator bench starts settled at 1 mV, so its delay is the decision alone. A second
+       bench, ``comparator_recovery``, steps the input from either rail to 1 mV across VREF between
+       4 and 30 ns before a strobe and finds the shortest time from which every decision is right.
+       The trim strobes at least 60 ns after ``out`` comes back from its largest excursion
+     - Own row ``comparator_recovery`` in fcf_comparator.toml, at most 60 ns at every corner, and
+       both benches in ``make crossed`` on the macro

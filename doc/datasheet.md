@@ -142,7 +142,7 @@ The arrival is the midpoint of a 2 ns step, measured in steps of 25, 15, 10, 7, 
 
 The extracted leaves settle as fast as the schematic (18.2 against 18.3 ns at the worst corner), and layout lowers the worst phase margin from 84.4 to 79.7 deg. The metal5 shield over Cf adds 35 fF to the top plate's net, and the compensation MIM is sized for it on the extraction. The schematic of a drawn leaf carries no wire loads, so it lacks that plate capacitance and is over-compensated: its residual error reaches 7.9 mV at ff_cold, against 2.68 mV at the worst corner for the drawn core, which the row judges. Cf is sized on the extraction too, so the schematic swings 5% more than the drawn channel at tt.
 
-## Layout
+## Layout of the leaves
 
 Every analog leaf is drawn in Magic from the kit's device generators, by one script a leaf in layout/ with the procedures that they share in layout/lib/draw.tcl (`make layout`). Each leaf has a configuration of its own in signoff/, which checks it with Magic's and KLayout's DRC and with netgen's LVS and runs one row on that leaf alone from its extraction. Every channel bench simulates every leaf from its extraction, capacitance only. The picture shows the leaves at one scale (`make layout-plot`).
 
@@ -172,7 +172,62 @@ The areas come from the six leaf configurations in the CI run of 20 Dec 2026. Ea
 | fcf_cascode | metal2 | `isig` at the top, `vcasc` at the left, `vss` at the bottom |
 | fcf_bias | left, metal2 | `ibias`, `ib_ota`, `ib_sink` |
 
-The leaves are not yet placed and routed into one macro. netlist/fcf_channel.spice joins them, with estimated loads for the wires between them: 3 fF on `in` beyond the pad, 20 fF on `isig`, 15 fF on `out`, 3 fF on the `inn` to `sum` strap, and 4 to 8 fF on each phase line. The chip must open the passivation over the bump pad.
+## Macro
+
+fcf_channel is delivered as one hard macro: a GDS cell and its LEF abstract, which `make layout` writes to build/layout/fcf_channel.gds and build/layout/fcf_channel.lef after the leaves. The script layout/fcf_channel.tcl reads the six leaves' GDS, places them and draws every wire between them segment by segment. It stops without writing a GDS if Magic reports a cell that already existed, so two leaves can never exchange devices. signoff/fcf_channel.toml checks the macro flat with Magic's and KLayout's DRC, matches it against netlist/fcf_channel.spice with the leaves' schematics, checks the LEF, and runs the macro's own row. Every channel bench of signoff/fcf.toml simulates the macro's extraction, so the wires between the leaves are in every channel figure.
+
+The outline is 199.3 x 199.4 um (39,740 um2). The leaves take 27,837 um2 of it, which is 70.0%. The left side carries only `out` and the ends of the supply straps, so the digitizer can be placed against it.
+
+![Channel macro with its leaves outlined](channel_layout.png)
+
+| Leaf | Placed | Outline in the macro (um) |
+|---|---|---|
+| fcf_core | as drawn | (36.8, 128.2) to (165.4, 191.9) |
+| fcf_sink | mirrored left to right, below the core with its `isig` pin under the core's | (81.0, 0) to (198.9, 119.2) |
+| fcf_comparator | rotated 180 degrees, left of the core | (1.7, 109.0) to (33.6, 160.2) |
+| fcf_bias | rotated 90 degrees clockwise, left of the sink | (35.8, 26.3) to (66.4, 119.2) |
+| fcf_cascode | rotated 180 degrees, right of the core | (166.0, 128.2) to (186.0, 148.2) |
+| fcf_flip_drive | rotated 90 degrees clockwise, right of the core's phase pins | (173.5, 158.0) to (192.1, 196.5) |
+
+### Pins
+
+Every pin but `in` is a square at the macro's edge, 0.4 um on metal2 to metal4 and 1.6 x 2 um on metal5. Positions run from the macro's lower left corner.
+
+| Pin | Side | Position (um) | Metal |
+|---|---|---|---|
+| `in` | top face | the 20 um bump pad centred at (176.0, 138.2) | metal5 |
+| `ibias`, `vref`, `vdump`, `vcasc` | bottom | x = 67.8, 68.5, 69.2, 69.9 | metal3 |
+| `bias_fast` | right | y = 120.4 | metal2 |
+| `c3`, `c2`, `c1`, `c0` | right | y = 121.0, 121.6, 122.2, 122.8 | metal2 |
+| `f3`, `f2`, `f1`, `f0` | right | y = 123.4, 124.0, 124.6, 125.2 | metal2 |
+| `swin`, `flip`, `rst` | right | y = 175.3, 192.2, 193.5 | metal2 |
+| `strobe`, `dec` | right | y = 198.6, 199.2 | metal2 |
+| `out` | left | y = 162.0 | metal4 |
+| `vsss` | left | y = 120.3, a strap from edge to edge | metal5 |
+| `vss` | left | y = 124.7, a strap from edge to edge, joined inside to a second strap at y = 194.8 | metal5 |
+| `vdd` | left | y = 191.0, a strap from edge to edge, joined inside to a second strap at y = 109.3 | metal5 |
+
+### Layers
+
+The macro uses every layer from the wells to metal5, and the kit's MIM between metal3 and metal4 for Cf, the compensation capacitor and the OTA's Miller capacitor. Its LEF obstructs each layer from li1 to metal5 over the area that the macro uses on it, with the pins cut out, so the chip must route no wire across the macro. A metal5 plate on `vss` shields Cf, the compensation MIM and the summing node's trunk, and fill is blocked on metal3 to metal5 over them. No supply strap crosses the shield or the bump pad.
+
+The plan's limits on the wires between the leaves are met as drawn:
+
+| Net | Drawn | Limit | Extracted, whole net |
+|---|---|---|---|
+| `isig` | one metal3 trunk of 9.6 um from the sink's pin to the core's and a 21.7 um metal2 branch to the cascode, crossing only `vdump`, `vcasc` and `ib_sink` | at most 60 um, crossing no phase line, `strobe` or `dec` | 33.0 fF |
+| `inn` to `sum` | 0.8 um, with the core's `vss` guard lines carried round it | at most 5 um, `vss` on both sides | 38.9 fF on `sum` |
+| `out` | 28.3 um on metal4 to the comparator, 36.8 um to the left edge | at most 40 um to the comparator | 121 fF |
+| Phase lines | 33.8, 37.6, 42.7 and 46.5 um for the pairs of phu, phf, phs and phd, 78.2 um for `rstn` and `rstp`, each pair of one length | each complementary pair of one length | 22 to 42 fF a line |
+| `in` | the pad and its via stack | | 22.8 fF |
+
+The extracted figures come from `signoff extract signoff/fcf_channel.toml fcf_channel` on the design as committed. The macro adds about 1.2 fF to `in`, 3.3 fF to `isig`, 4 fF to `out`, and 6 to 13 fF to each phase line, against the leaves' own extractions. The two lines of each phase pair differ by up to 10 fF inside fcf_core, which drives them from separate gates.
+
+### What the chip provides
+
+- A passivation opening and the sensor's bump over the 20 um pad of `in`.
+- A connection of each metal5 strap at the end of a row of macros. Macros placed side by side join their straps, because each strap runs from edge to edge at the same height. `vsss` must stay apart from `vss` up to the chip's pad, so that the sensor current stays out of `vss`.
+- The references and the bias current at the bottom edge, the logic at the right edge, and the digitizer at the left edge, where `out` drives 0.5 pF.
 
 ## Curves
 

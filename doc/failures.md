@@ -84,6 +84,30 @@ Cascode sizes were tried on the schematic with the extraction's wire capacitance
 | The bias bench read the cascode bias pfet's margin from a 2/1 copy after the cell's device became 1/1 | The copies are written by hand beside the cell, and this one was not resized with it | Copy resized to 1/1. The smallest margin stays 81.9 mV, because that device has about 0.9 V of margin |
 | The channel decks took twice their wall-clock time in CPU time | They did not set `num_threads=1`, so ngspice loaded the devices on every core without running faster | Every deck sets one thread |
 
+## Channel macro
+
+| Failure | Cause | Fix |
+|---|---|---|
+| LVS split `out` from the core in the first macro | The loop that draws the phase lines reused the variable that held `out`'s height, so the `out` route landed 6 um off the pin | The variable renamed |
+| Magic's DRC found metal3 area and via3 enclosure errors at the supply stacks | Via3 landings of 0.37 um | 0.6 um metal3 landings |
+| Metal1 spacing errors at the comparator's supply stacks | The stacks sat beside a branch of the leaf's rail | Stacks on straight, clear stretches of each rail |
+| A metal3 notch between the comparator's `inp` pin and the via above it | The riser was narrower than the pin | A 0.4 um riser |
+| Metal3 spacing between the bias block's `vss` stack and the drop of `dec` | Both on one track | The stack moved down the rail |
+| The macro's input time constant read 5 ps low at ss_hot | It was timed from the end of the current step's 10 ps edge | Timed from the middle of the edge |
+| channel_input_tau was 4.007 ns at ss_hot and 4.004 ns at ff_hot, against 4.0 ns, in reset with the input on `vdump` | The cascode's input impedance is 1/gm plus the load at `isig` over gm ro, and the dump gate (pfet 2/0.15, nfet 0.65/0.15, barely on at 1.15 V at the slow and hot corners) was many kilohms | A dump gate of its own in fcf_core, pfet 4/0.15 in two fingers. 3.911 ns at ss_hot |
+| The dump gate's nfet in two fingers shorted `vdump` to `phd` | The generator puts the second finger's gate contact at the bottom, and the loop joining the gates crossed the `vdump` drop | The nfet stays one finger, at its former size, because the pfet alone sets the slow corner |
+| A 1.3 um dump nfet in one finger left one of its `vdump` terminals open | Its diffusion ended above the `vdump` strap | A metal1 drop below the diffusion, as the sum gate has. Not kept, see above |
+| fcf_channel listed in fcf.toml with no layout pulled every leaf's schematic into the channel benches | The command takes the schematics below a cell that is simulated from its schematic | fcf_channel is listed with its layout, so its extraction holds every leaf |
+
+## CI time
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The trim deck took 188 s a run with eight at a time, 45 runs a CI run | A 1 us dump sampled at 0.5 ns, a pulse-source clock whose edges cut the time step every 5 ns, the default sparse solver | A digital clock, KLU, a 3 ns step limit, the dump stopped in the first frame's reset and averaged over 200 ns, and ngspice's analog trtol. 28 s a run alone, every code and residual within 1 nA |
+| ngspice's trtol of 7 in every channel deck moved the full-scale output of the frame bench by 0.45 mV and its sample edge by 26 ps | XSPICE lowers trtol to 1 wherever a code model is present, for a reason that holds in a bench that measures edges and settled outputs | trtol of 7 in trim and powerup alone, whose rows are residual currents |
+| A 0.5 ns step limit in the comparator bench moved its decision delay at ss_cold from 1.50 to 1.67 ns and its offset by 0.4 mV | The 1 mV decisions resolve in tens of picoseconds | The comparator bench keeps its 50 ps step |
+| `.option bypass=1` in the trim deck gave a residual of 16 uA | Devices skipped between iterations did not follow the search | Not used |
+
 ## Comparator and logic
 
 | Failure | Cause | Fix |
@@ -92,6 +116,7 @@ Cascode sizes were tried on the schematic with the extraction's wire capacitance
 | About 2.8 mV of hysteresis | The NAND latch loaded the StrongARM outputs by a state-dependent amount | Two inverters on each side before the latch |
 | vlnggen wrote a library named .so and exited 0 when Verilator failed | It names the library after the first source ending in .v | ``rtl/build.mk`` moves the file and fails when it is missing |
 | A d_cosim library that fails to load leaves every output at 0 and the run exits 0 | ngspice only prints a message | Every bench that uses the logic measures what the logic must do, so such a run fails its measures |
+| At ff_hot_rc_high the comparator bench decided its 1 mV inputs only at the third strobe (40.6 ns) | The bench's 1 mV inputs came 8 ns after a 100 mV input, and the preamplifier recovers with a time constant of about 1.6 ns when its load resistors are high. The bench mixed the decision delay with the recovery | The delay is measured after a settled input, and the comparator_recovery bench times the recovery from either rail against the 60 ns that the trim leaves |
 
 ## Benches
 
