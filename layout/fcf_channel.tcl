@@ -68,16 +68,6 @@ proc via34 {x y} {
     rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
 }
 
-# Stacked vias from a metal1 rail to metal5
-proc stack {x y} {
-    cut 1 $x $y
-    cut 2 $x $y
-    via34 $x $y
-    rect metal4 [expr {$x - 0.75}] [expr {$y - 0.75}] [expr {$x + 0.75}] [expr {$y + 0.75}]
-    rect via4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
-    rect metal5 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
-}
-
 # Stacked vias from a metal1 rail to metal4 only
 proc stack4 {x y} {
     cut 1 $x $y
@@ -91,6 +81,12 @@ proc via45 {x y} {
     rect metal4 [expr {$x - 0.75}] [expr {$y - 0.75}] [expr {$x + 0.75}] [expr {$y + 0.75}]
     rect via4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
     rect metal5 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
+}
+
+# Stacked vias from a metal1 rail to metal5
+proc stack {x y} {
+    stack4 $x $y
+    via45 $x $y
 }
 
 # Place the leaves
