@@ -138,7 +138,7 @@ trim-population: setup
 	$(PYTHON) -m logic.population
 
 # Channel model: typical parameters and mismatch sigmas for model/parameters, then long records
-model-parameters: setup all layout
+model-parameters: setup all leaves
 	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/model_tt
 	cp build/model_tt/spec/model/tt/parameters.json model/parameters/tt.json
 
@@ -152,7 +152,7 @@ model-records: setup
 
 # Datasheet curves at typical, schematic and extracted leaves side by side
 # Cf is sized on the extraction, so the schematic run misses gain_tt and exits 1; its curves are drawn all the same.
-datasheet-plots: setup all layout
+datasheet-plots: setup all leaves
 	-signoff sim $(CONFIG) inl step --corner tt --samples 0 --schematic --out build/datasheet_schematic
 	signoff sim $(CONFIG) inl step --corner tt --samples 0 --out build/datasheet_extracted
 	$(PYTHON) -m scripts.plot_datasheet transfer build/datasheet_schematic/spec/inl/tt/run.log \
@@ -161,7 +161,7 @@ datasheet-plots: setup all layout
 		build/datasheet_extracted/spec/step/tt/step_out.txt doc/settling_tt.png
 
 # Datasheet margins at every corner: latest signal arrival at 20 uA and overload recovery
-datasheet-margins: setup all layout
+datasheet-margins: setup all leaves
 	signoff sim $(CONFIG) arrival overload --samples 0 -j 4 --out build/datasheet_margins
 
 clean:
