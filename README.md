@@ -1,6 +1,6 @@
 # alpen-flip
 
-alpen-flip is the readout front end of one pixel of an X-ray camera chip, a hard macro in SKY130 at 1.8 V. It takes the drain current of a DEPFET-type sensor through a common-gate cascode, sinks the sensor's bias current in two trimmed res_high_po DACs, and shapes what is left in a flip capacitor filter at a 4.5 MHz frame rate. The filter is a trapezoidal correlated double sampler with one folded-cascode OTA. It integrates the baseline on Cf = 1 pF for 50 ns, flips Cf during the flattop, and integrates baseline plus signal for another 50 ns, so that the baseline cancels. The output rests at VREF = 1.15 V and falls to 0.35 V for 0.8 pC. A StrongARM comparator and a binary search in SystemVerilog set the sink's codes. Every analog leaf is drawn in Magic from the kit's device generators and simulated from its extraction. The datasheet (doc/datasheet.md) gives the ports, the frame timing and the trim procedure.
+alpen-flip is the readout front end of one pixel of an X-ray camera chip, a hard macro in SKY130 at 1.8 V. It takes the drain current of a DEPFET-type sensor through a common-gate cascode, sinks the sensor's bias current in two trimmed res_high_po DACs, and shapes what is left in a flip capacitor filter at a 4.5 MHz frame rate. The filter is a trapezoidal correlated double sampler with one folded-cascode OTA. It integrates the baseline on Cf = 1 pF for 50 ns, flips Cf during the flattop, and integrates baseline plus signal for another 50 ns, so that the baseline cancels. The output rests at VREF = 1.15 V and falls to 0.35 V for 0.8 pC. A StrongARM comparator and a binary search in SystemVerilog set the sink's codes. The channel is one hard macro of 199.3 x 199.4 um with its LEF abstract: six analog leaves, each drawn in Magic from the kit's device generators, placed and wired by one Magic script. Every channel bench simulates the macro's extraction. The datasheet (doc/datasheet.md) gives the ports, the pin map, the frame timing and the trim procedure.
 
 ```
  sensor          +---------+ isig  +----------------- fcf_core ------------------+
@@ -15,41 +15,58 @@ alpen-flip is the readout front end of one pixel of an X-ray camera chip, a hard
                            --> rst, swin, flip, strobe, coarse, fine, done, sample, bias_fast
 ```
 
+The macro's floorplan and the sides of its pins:
+
+```
+                          top: no pins
+           +--------------+------------------------+--------+
+           |              |        fcf_core        | flip   |  right: rst, swin, flip,
+           | comparator   |  (Cf under a metal5    | drive  |         strobe, dec
+  left:    |              |   vss shield)          |        |
+  out ---<-+--------------+------------------+-----+--------+
+  vdd, vss,|              |                  | cascode, in  |
+  vsss     |              |                  | bump pad     |  right: bias_fast,
+  straps   |  fcf_bias    |          fcf_sink (mirrored)    |         c3..c0, f3..f0
+  (edge to |              |                                 |
+  edge)    +--------------+---------------------------------+
+                 bottom: ibias, vref, vdump, vcasc
+```
+
 ## Results
 
-Every figure below comes from `signoff run signoff/fcf.toml` in the CI run of 20 Dec 2026 on a clean clone, at the five corners tt, ss_hot, ss_cold, ff_hot and ff_cold, and at the typical corner with ten fixed mismatch seeds where the row says so. Every analog leaf (fcf_core, fcf_sink, fcf_comparator, fcf_cascode, fcf_bias and fcf_flip_drive) is simulated from its layout, extracted by Magic with capacitance only, and netlist/fcf_channel.spice joins them with estimated loads for the wires between them (below). The kit buffers that drive the control pins belong to the benches and come from the kit's SPICE netlist, which is why the command's table says "on the schematic". The figure given is the worst over the row's runs. The run ends in SIGNOFF PASS, and signoff/pending is empty.
+Every figure below comes from `signoff run signoff/fcf.toml` in the CI run of 20 Dec 2026 on a clean clone, at the five corners tt, ss_hot, ss_cold, ff_hot and ff_cold, and at the typical corner with ten fixed mismatch seeds where the row says so. The channel benches simulate the macro fcf_channel from its layout, extracted flat by Magic with capacitance only, so the wires between the leaves are in every figure. The loop and noise benches break the loop between `inn` and `sum`, which the macro joins, so they compose the six leaves' own extractions without the strap's few fF. The kit buffers that drive the control pins belong to the benches and come from the kit's SPICE netlist, which is why the command's table says "on the schematic". The figure given is the worst over the row's runs. The run ends in SIGNOFF PASS, and signoff/pending is empty.
 
 | Row | Figure | Limit | Worst at | Source | Bench |
 |---|---|---|---|---|---|
-| function_tt | 16.1 ns | at most 40 ns | tt | extracted leaves, with the logic | frame |
-| function | 18.7 ns | at most 40 ns | ss_hot | extracted leaves, with the logic | frame |
-| inl | 0.105% | at most 0.5% | ss_cold | extracted leaves | inl |
-| residual | 2.68 mV | at most 6 mV | ss_hot | extracted leaves | residual |
-| settle | 18.2 ns | at most 40 ns | ss_hot | extracted leaves | step |
-| phase_margin | 79.7 deg | at least 55 deg | ff_cold | extracted leaves | loop |
+| function_tt | 16.1 ns | at most 40 ns | tt | extracted macro, with the logic | frame |
+| function | 18.8 ns | at most 40 ns | ss_hot | extracted macro, with the logic | frame |
+| inl | 0.158% | at most 0.5% | ss_cold | extracted macro | inl |
+| residual | 2.62 mV | at most 6 mV | ss_cold | extracted macro | residual |
+| settle | 18.7 ns | at most 40 ns | ss_hot | extracted macro | step |
+| phase_margin | 80.0 deg | at least 55 deg | ff_cold | extracted leaves | loop |
 | noise | 1.07 mV rms | at most 1.5 mV rms | ff_hot, 85 C | extracted leaves, an estimate from .noise | noise |
-| power | 1.02 mW | at most 3 mW | tt | extracted leaves | frame |
-| trim | 0.52 uA | at most 1.0 uA | ss_cold, 65 uA | extracted leaves, with the logic | trim |
-| trim_mismatch | 0.60 uA | at most 1.0 uA | tt, 65 uA, seed 7 | extracted leaves, 30 runs | trim |
-| trim_temperature (stretch) | 0.52 uA | at most 3 uA | ss_hot | extracted leaves | trim_temp |
-| model | 0.71 mV | at most 4 mV | ff_hot | model against extracted leaves | model |
+| power | 1.02 mW | at most 3 mW | tt | extracted macro | frame |
+| trim | 0.52 uA | at most 1.0 uA | ss_cold, 65 uA | extracted macro, with the logic | trim |
+| trim_mismatch | 0.63 uA | at most 1.0 uA | tt, 65 uA, seed 1 | extracted macro, 30 runs | trim |
+| trim_temperature (stretch) | 0.52 uA | at most 3 uA | ss_hot | extracted macro | trim_temp |
+| model | 0.89 mV | at most 4 mV | ss_cold | model against the extracted macro | model |
 | logic_bench | 0 failures of 243 cases | 0 | | RTL in Icarus around the model | logic |
 | logic_reset | 0 unknown outputs | 0 | | RTL in Icarus | logic_reset |
 | flow_violations | 0 | 0 | | routed fcf_ctrl, sky130hd | flow |
 | flow_setup | 5.46 ns | at least 0 | slow corner | routed fcf_ctrl, 5% derate | flow |
 | flow_hold | 0.129 ns | at least 0 | fast corner | routed fcf_ctrl, 5% derate | flow |
-| gain_tt (own) | 0.8003 V | 0.792 to 0.808 V | tt | extracted leaves | inl |
-| powerup (own) | 0.53 uA | at most 1.0 uA | ss_cold | extracted leaves, with the logic | powerup |
-| sink_code_step (own) | 0.0035 uA | at most 0.1 uA | ss_hot | extracted leaves | sink_step |
+| gain_tt (own) | 0.7962 V | 0.792 to 0.808 V | tt | extracted macro | inl |
+| powerup (own) | 0.53 uA | at most 1.0 uA | ss_cold | extracted macro, with the logic | powerup |
+| sink_code_step (own) | 0.0035 uA | at most 0.1 uA | ss_hot | extracted sink and bias | sink_step |
 | sink_fine_step (own) | 0.026 uA | at most 0.05 uA | ff_hot | extracted sink | sink_dac |
-| sample_edge (own) | 39.62 ns | at least 39.5 ns | ss_hot | extracted leaves, with the logic | frame |
-| sample_settled (own) | 0.022 mV | at most 1 mV | ss_hot | extracted leaves, with the logic | frame |
-| reset_after_sample (own) | 10.07 ns | at least 9 ns | ff_cold | extracted leaves, with the logic | frame |
-| untrimmed_input (own) | 0.45 V | at least 0 V | ss_cold | extracted leaves, with the logic | untrimmed |
+| sample_edge (own) | 39.58 ns | at least 39.5 ns | ss_hot | extracted macro, with the logic | frame |
+| sample_settled (own) | 0.022 mV | at most 1 mV | ss_hot | extracted macro, with the logic | frame |
+| reset_after_sample (own) | 10.10 ns | at least 9 ns | ff_cold | extracted macro, with the logic | frame |
+| untrimmed_input (own) | 0.60 V | at least 0 V | ss_cold | extracted macro, with the logic | untrimmed |
 
 The residual bench also prints the part of the error that follows the residual's sign (`odd_mv`) and the part that keeps its sign (`even_mv`). The noise figure assumes that the OTA's output noise is sampled at the four window edges, which overstates it. The powerup row runs the datasheet's power-up sequence: supply, references and bias ramped over 1 us, `rst_n` released 8 us later, the trim, and the residual through VDUMP. The model row compares the model, fitted at the same corner from block runs, with five transistor frames of 0 to 0.8 pC. The flow rows take the stock OpenROAD flow's own reports at the kit's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners.
 
-gain_tt is the transfer: the output at the `sample` edge of a frame without charge minus that of a full-scale frame, from the inl bench, which sets the size of Cf on the extraction. At ff the swing reaches 0.90 V and the output 0.25 V, where every row still holds. sample_edge runs from `phs` falling at the core's steering gate, where window 2 really closes, to the `sample` edge, and reset_after_sample from that edge to `rstn` rising at the core's reset gate. sample_settled holds the output at that edge against its value after a 400 ns hold. untrimmed_input runs three frames at 110 uA after a reset with neither a trim nor a code load, and gives the margin by which `isig` and the summing node stay below vdd + 0.3 V. The `cosim_smoke` bench still prints the sample and reset delays of the logic alone, which count clock cycles and gate nothing.
+gain_tt is the transfer: the output at the `sample` edge of a frame without charge minus that of a full-scale frame, from the inl bench, on which Cf was sized. It fell from 0.8004 to 0.7962 V at tt when fcf_core got a dump gate of its own (see Layout). The likely cause is the smaller drop of the signal current across the new gate during the flattop, which leaves less charge on `isig` for window 2 to collect; no run isolated it. Cf was not resized, because the row holds with 0.4% of margin. At ff the swing reaches 0.90 V and the output 0.25 V, where every row still holds. sample_edge runs from `phs` falling at the core's steering gate, where window 2 really closes, to the `sample` edge, and reset_after_sample from that edge to `rstn` rising at the core's reset gate. sample_settled holds the output at that edge against its value after a 400 ns hold. untrimmed_input runs three frames at 110 uA after a reset with neither a trim nor a code load, and gives the margin by which `isig` and the summing node stay below vdd + 0.3 V. The `cosim_smoke` bench still prints the sample and reset delays of the logic alone, which count clock cycles and gate nothing.
 
 The same run plants three faults in copies of the project, and each is caught:
 
@@ -59,15 +76,43 @@ The same run plants three faults in copies of the project, and each is caught:
 | fault_circuit_model | One fine unit of bit 1 164 um long in place of 264 um, in the schematic and the layout script | sink_fine_step, 0.136 uA at ff_hot |
 | fault_logic | The fine search keeps its bit on `dec` low | logic_bench, 223 failures |
 
-## Drawn leaves
+## Layout
 
-Each leaf has its own configuration of kind analog in signoff/, with Magic's and KLayout's DRC, netgen's LVS, the five locked corners and one row on that leaf alone, simulated from its extraction. In the same CI run each ends in SIGNOFF PASS with no DRC error in either deck.
+fcf_channel is one hard macro, drawn by layout/fcf_channel.tcl from the six leaves' GDS. The script places each leaf, mirrored or rotated so that its pins face its neighbours, and draws every wire between them segment by segment. It stops without writing a GDS if Magic reports a cell that already existed, because two leaves with a device cell of one name would otherwise share one leaf's devices. `make layout` draws the leaves and then the macro, and writes its LEF abstract (pins at their edge labels, every used layer obstructed over the area that it covers). The datasheet gives the pin map, the layers and what the chip must provide.
+
+| Item | Value |
+|---|---|
+| Outline | 199.3 x 199.4 um, 39,740 um2 |
+| Area of the six leaves | 27,837 um2, 70.0% of the outline |
+| Pins | references and bias on the bottom edge, logic on the right, `out` on the left for the digitizer, none on the top. `in` is the 20 um metal5 bump pad |
+| Supplies | `vdd`, `vss` and `vsss` as metal5 straps from edge to edge, none across the core's shield or the pad |
+| `isig` | one 9.6 um metal3 trunk from the sink's pin to the core's, and a 21.7 um branch to the cascode (limit 60 um) |
+| `inn` to `sum` | a 0.8 um strap between the core's `vss` guard lines (limit 5 um) |
+| `out` to the comparator | 28.3 um on metal4 (limit 40 um) |
+| Phase lines | each complementary pair of one length, 33.8 to 78.2 um |
+
+signoff/fcf_channel.toml checks the macro flat, with the same corners as the leaves:
+
+| Check | Result in the CI run |
+|---|---|
+| DRC, Magic and KLayout | no violation |
+| LVS against netlist/fcf_channel.spice with the leaves' schematics | 350 devices and 23 ports match |
+| LEF | pins on their own nets' metal, every shape under a pin or an obstruction |
+| channel_input_tau (own row), the pole of `in` at 20 uA with the sensor's 1 pF, through the pad, in reset with the input on `vdump` | 3.92 ns at ss_hot, at most 4.0 ns |
+| Planted fault `layout_cascode_dump` (the cascode's `isig` branch taken from the `vdump` drop) | caught by LVS |
+
+The macro's own row first missed at the hot corners (4.007 ns at ss_hot). In reset the cascode's drain sees the core's dump gate, and a common gate's input impedance is 1/gm plus its load over gm ro. fcf_core now has a dump gate of its own, with a 4/0.15 pfet in two fingers where the steering gate into `sum` keeps 2/0.15. It adds 0.6 fF to `isig`.
+
+![Channel macro with its leaves outlined](doc/channel_layout.png)
+
+Each leaf also has its own configuration of kind analog in signoff/, with Magic's and KLayout's DRC, netgen's LVS, the five locked corners and one row on that leaf alone, simulated from its own extraction. In the same CI run each ends in SIGNOFF PASS with no DRC error in either deck. The block benches simulate each leaf from its own extraction.
 
 | Leaf | Area | LVS, devices and ports | Own row | Figure | Limit | Worst at |
 |---|---|---|---|---|---|---|
 | fcf_core | 8,191 um2 | 55 and 19 | phase_margin, core alone, integrating, 0.5 pF | 80.2 deg | at least 55 deg | ff_cold |
 | fcf_sink | 14,051 um2 | 165 and 14 | sink_fine_step, largest fine step error | 0.026 uA | at most 0.05 uA | ff_hot |
-| fcf_comparator | 1,632 um2 | 50 and 6 | comparator_delay, decision at 1 mV | 1.77 ns | at most 3 ns | ss_cold |
+| fcf_comparator | 1,632 um2 | 50 and 6 | comparator_delay, decision at 1 mV of settled input | 1.52 ns | at most 3 ns | ss_cold |
+| fcf_comparator | | | comparator_recovery, from either rail to a right 1 mV decision | 10 ns | at most 60 ns | ss_hot |
 | fcf_bias | 2,847 um2 | 23 and 5 | bias_ota_current, OTA bias current | 10.09 uA | 9.5 to 10.5 uA | ff_hot |
 | fcf_bias | | | bias_saturation_margin, smallest Vds - Vdsat, sink on the pin | 81.9 mV | at least 50 mV | ff_cold |
 | fcf_flip_drive | 716 um2 | 56 and 15 | flip_gap, non-overlap of the phases | 0.218 ns | at least 0.1 ns | ff_cold |
@@ -78,20 +123,9 @@ Two planted layout faults are caught by LVS: `layout_cf_plates` in fcf_core.toml
 
 ![Drawn leaves at one scale](doc/leaves_layout.png)
 
-The schematic of each leaf says what is drawn, device by device: a finger or a run of fingers is an instance of its own where the layout splits a device for a common centroid, and the dummies are in the schematic too. Each generated device cell carries its leaf's name (`fcf_bias_mirror`), so that the leaves can be read into one macro.
+The schematic of each leaf says what is drawn, device by device: a finger or a run of fingers is an instance of its own where the layout splits a device for a common centroid, and the dummies are in the schematic too. Each generated device cell carries its leaf's name (`fcf_bias_mirror`). The datasheet's Layout section gives the matching of each leaf.
 
-The leaves are ready to be placed as one macro, with their pins facing their neighbours:
-
-| Leaf | Pins |
-|---|---|
-| fcf_cascode | `in` on the 20 um bump pad on metal5, over the cascode's own n-well. `isig` on the top edge, `vcasc` on the left, `vss` (the guard ring, strapped on every side) on the bottom, all on metal2 |
-| fcf_core | `vref`, `inn`, `sum`, `isig` and `vdump` on the bottom edge on metal3, `inn` and `sum` 0.8 um apart between `vss` guard lines. `out` on the left edge (metal4) with `ib` (metal2). The reset and phase pins on the top edge on metal3, left to right rstn, rstp, phu, phu_b, phf, phf_b, phs, phs_b, phd, phd_b. A metal5 shield on `vss` covers Cf, the compensation MIM and the `sum` trunk, with fill blocked on metal3 to metal5 |
-| fcf_sink | Every pin on the top edge, which faces the core, on metal3: `ib_sink`, `bias_fast`, the codes c3 to c0 and f3 to f0, `isig` and `vsss` |
-| fcf_flip_drive | Outputs on the bottom edge on metal3 in the core's order, inputs `rst`, `flip` and `swin` on the top edge |
-| fcf_bias | `ibias`, `ib_ota` and `ib_sink` on the left edge on metal2 |
-| fcf_comparator | As before |
-
-Until the macro is drawn, netlist/fcf_channel.spice carries estimated loads for the wires between the leaves: 3 fF on `in` beyond the pad, 20 fF on `isig`, 15 fF on `out`, 3 fF on the `inn` to `sum` strap, and 4 to 8 fF on each phase line from fcf_flip_drive into the core. The loop and noise benches compose the leaves with the same loads. The datasheet's Layout section gives the matching of each leaf.
+The comparator bench times its 1 mV decisions after a settled input. The comparator_recovery bench steps the input from either rail to 1 mV across VREF between 4 and 30 ns before a strobe, and gives the shortest time from which every decision is right. The trim strobes at least 60 ns after `out` comes back from its largest excursion, so the row holds the recovery to 60 ns.
 
 ## Block benches
 
@@ -132,7 +166,7 @@ The cascode's input time constant misses the plan's 2.5 ns because a single pfet
 
 ## Sign-off
 
-The project needs the machine's `signoff` command, which judges every row above against the locked limits in signoff/fcf.limits.toml. Only a last line of SIGNOFF PASS is signed off. While rows stand in signoff/pending, a run ends in SIGNOFF OPEN. signoff/fcf.toml lists the leaf cells and the benches of the channel. Each drawn leaf has a configuration of its own (signoff/fcf_core.toml, fcf_sink.toml, fcf_comparator.toml, fcf_cascode.toml, fcf_bias.toml and fcf_flip_drive.toml) with its DRC, LVS, extraction and one row on that leaf alone.
+The project needs the machine's `signoff` command, which judges every row above against the locked limits in signoff/fcf.limits.toml. Only a last line of SIGNOFF PASS is signed off. While rows stand in signoff/pending, a run ends in SIGNOFF OPEN. signoff/fcf.toml lists fcf_channel with its layout, the leaf cells and the benches of the channel. The command benches that build their own decks (model, trim_temp) name fcf_channel in their cell lists and take it from the command alone, so each of their decks holds one fcf_channel, the extracted macro. signoff/fcf_channel.toml checks the macro, and each drawn leaf has a configuration of its own (signoff/fcf_core.toml, fcf_sink.toml, fcf_comparator.toml, fcf_cascode.toml, fcf_bias.toml and fcf_flip_drive.toml) with its DRC, LVS, extraction and one row on that leaf alone.
 
 ## Use
 
@@ -144,7 +178,7 @@ The second builds the logic and every leaf's layout from source, runs the projec
 
     make test
 
-`make blocks` runs the block benches at typical, `make ota-gain` runs the OTA's open-loop gain over the output range at ff_hot and ss_cold, `make comparator-offset` runs the comparator over 20 mismatch seeds, and `make mismatch` runs the channel's rest level and comparator offset over 20 mismatch seeds. `make layout` draws every leaf into build/layout, `make layout-LEAF` (for example `make layout-fcf_sink`) draws one, and `make layout-plot` writes doc/leaves_layout.png from them. Every target that simulates a drawn leaf first draws each leaf whose GDS is missing or older than its script (`make leaves`), so `make frame` also works on a fresh clone. `signoff sim signoff/fcf.toml BENCH --corner tt --samples 0` runs one bench at one corner.
+`make blocks` runs the block benches at typical, `make ota-gain` runs the OTA's open-loop gain over the output range at ff_hot and ss_cold, `make comparator-offset` runs the comparator over 20 mismatch seeds, and `make mismatch` runs the channel's rest level and comparator offset over 20 mismatch seeds. `make layout` draws every leaf and then the macro into build/layout, with the macro's LEF. `make layout-LEAF` (for example `make layout-fcf_sink`) draws one leaf, `make layout-macro` redraws the macro from the leaves' GDS, `make layout-plot` writes doc/leaves_layout.png and `make channel-plot` doc/channel_layout.png. Every target that simulates a drawn leaf first draws each leaf, and the macro, whose GDS is missing or older than its script (`make leaves`), so `make frame` also works on a fresh clone. `signoff sim signoff/fcf.toml BENCH --corner tt --samples 0` runs one bench at one corner.
 
 The model and the logic have their own targets:
 
@@ -157,7 +191,7 @@ The model and the logic have their own targets:
 | `make trim-population` | 1,000 mismatch draws trimmed by fcf_ctrl in the logic bench's harness, and doc/trim_residual_histogram.png |
 | `make flow` | fcf_ctrl through the stock OpenROAD flow in build/flow |
 | `make datasheet-plots`, `make datasheet-margins` | The datasheet's curves at tt (schematic and extracted leaves), and the arrival and overload benches at every corner |
-| `make crossed` | The block benches at ten crossed corners, outside CI (crossed/README.md) |
+| `make crossed` | The block benches, step, loop and frame at ten crossed corners, outside CI (crossed/README.md) |
 
 | Item | Tool | Version seen |
 |---|---|---|
@@ -199,8 +233,8 @@ This misses the 70 CPU minutes that the project aims at. The machine of this run
 | Folder | Contents |
 |---|---|
 | cells/ | Leaf cells, one hand-written SPICE subcircuit a file |
-| netlist/ | fcf_channel |
-| layout/ | One Magic script a drawn leaf, and in layout/lib the drawing procedures that they share |
+| netlist/ | fcf_channel, the netlist that the macro's LVS matches |
+| layout/ | One Magic script a drawn leaf, the macro's script fcf_channel.tcl, and in layout/lib the drawing procedures that they share |
 | rtl/ | fcf_ctrl, its d_cosim wrapper and build |
 | benches/ | ngspice decks and their shared bench conditions |
 | model/ | The channel model, its fit (the model bench), the mismatch sigmas, the long records, and the fitted parameters in model/parameters |

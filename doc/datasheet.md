@@ -21,7 +21,7 @@ A Python model of the channel (model/channel.py) gives the settled output, the t
 | Comparator | fcf_comparator | Resistor-loaded preamplifier with a res_high_po tail from the supply, StrongARM, NAND SR latch |
 | Control | fcf_ctrl | Frame sequencer and binary-search trim, SystemVerilog |
 
-Every analog leaf is drawn in Magic from the kit's device generators, and every bench simulates it from its extraction (capacitance only).
+Every analog leaf is drawn in Magic from the kit's device generators, and one Magic script places and wires the six leaves into the hard macro fcf_channel (see Macro). The channel benches simulate the macro's extraction and the block benches each leaf's own, capacitance only. The loop and noise benches break the loop between `inn` and `sum`, which the macro joins, so they compose the leaves' own extractions.
 
 ## Ports of fcf_channel
 
@@ -81,7 +81,7 @@ The sink's cascode line is filtered by 1.07 Mohm and 10 pF, so it must be charge
 3. Keep `rst_n` low for at least 8 us after vdd, `ibias` and the references are within range.
 4. Release `rst_n`. After the synchroniser's two edges `bias_fast` falls, and the trim or the frames start. In `cosim_smoke` at tt, `bias_fast` falls 23.4 ns after `rst_n` rises.
 
-A reset of the logic later on needs no wait, because the line stays charged. The `powerup` bench runs this sequence at every corner with a 1 us ramp. In the CI run of 20 Dec 2026 (every leaf extracted) the line is within 0.12 mV of its final value at the release (`line_error_mv`), and the trim that follows meets the residual limit (see the README).
+A reset of the logic later on needs no wait, because the line stays charged. The `powerup` bench runs this sequence at every corner with a 1 us ramp. In the CI run of 20 Dec 2026 (the macro extracted) the line is within 0.12 mV of its final value at the release (`line_error_mv`), and the trim that follows meets the residual limit (see the README).
 
 ## Trim procedure
 
@@ -104,47 +104,50 @@ Each trim step resets Cf, integrates the residual for one unflipped window and s
 
 ## Electrical characteristics
 
-Limits are the specification's. "CI" is `signoff run signoff/fcf.toml` in the CI run of 20 Dec 2026 on a clean clone, over the corners tt, ss_hot, ss_cold, ff_hot and ff_cold. In that run, and in every other run named here, every analog leaf is simulated from its extraction (capacitance only) unless the source says schematic. "Schematic" figures come from `signoff sim signoff/fcf.toml step residual loop --schematic --samples 0` on the same design. Each figure is the worst over the corners unless a condition is given.
+Limits are the specification's. "CI" is `signoff run signoff/fcf.toml` in the CI run of 20 Dec 2026 on a clean clone, over the corners tt, ss_hot, ss_cold, ff_hot and ff_cold. In that run, and in every other run named here, the channel benches simulate the macro's extraction and the block benches each leaf's (capacitance only) unless the source says schematic. "Schematic" figures come from `signoff sim signoff/fcf.toml step residual loop --schematic --samples 0` on the same design. Each figure is the worst over the corners unless a condition is given.
 
 | Parameter | Condition | Value | Limit | Source | Run |
 |---|---|---|---|---|---|
-| Full-scale frame settled to 1 mV, trimmed channel | tt / every corner | 16.1 / 18.7 ns | at most 40 ns | extracted leaves, with the logic | CI, frame |
-| 0.8 V step settled to 1 mV | every corner | 18.3 ns schematic (ss_cold), 18.2 ns extracted (ss_hot) | at most 40 ns | schematic and extracted leaves | step |
-| Transfer for 0.8 pC, out at `sample` of a frame without charge minus that of a full-scale frame | tt | 0.8003 V extracted, 0.841 V schematic | 0.792 to 0.808 V extracted (own row) | extracted leaves and schematic | CI, inl |
-| Endpoint INL, 0 to 0.8 pC | every corner | 0.105% (ss_cold) | at most 0.5% | extracted leaves | CI, inl |
-| Endpoint INL with frame noise | tt, 10,000 frames | 0.008% | | model | `make model-records` |
-| Output error for a 3 uA residual | every corner | 2.68 mV extracted (ss_hot), 7.91 mV schematic (ff_cold) | at most 6 mV, extracted | extracted leaves and schematic | residual |
-| Phase margin, integrating, 0.5 pF | every corner | 84.4 deg schematic (ff_hot), 79.7 deg extracted (ff_cold) | at least 55 deg | schematic and extracted leaves | loop |
+| Full-scale frame settled to 1 mV, trimmed channel | tt / every corner | 16.1 / 18.8 ns | at most 40 ns | extracted macro, with the logic | CI, frame |
+| 0.8 V step settled to 1 mV | every corner | 18.0 ns schematic (ss_hot), 18.7 ns extracted (ss_hot) | at most 40 ns | schematic and extracted macro | step |
+| Transfer for 0.8 pC, out at `sample` of a frame without charge minus that of a full-scale frame | tt | 0.7962 V extracted, @SCH_SPAN@ V schematic | 0.792 to 0.808 V extracted (own row) | extracted macro and schematic | CI, inl |
+| Endpoint INL, 0 to 0.8 pC | every corner | 0.158% (ss_cold) | at most 0.5% | extracted macro | CI, inl |
+| Endpoint INL with frame noise | tt, 10,000 frames | @REC_INL@ | | model | `make model-records` |
+| Output error for a 3 uA residual | every corner | 2.62 mV extracted (ss_cold), 7.76 mV schematic (ff_hot) | at most 6 mV, extracted | extracted macro and schematic | residual |
+| Phase margin, integrating, 0.5 pF | every corner | 84.7 deg schematic (ff_hot), 80.0 deg extracted (ff_cold) | at least 55 deg | schematic and extracted leaves | loop |
 | Output noise, 110 uA sunk | 85 C | 1.07 mV rms (ff_hot) | at most 1.5 mV rms | extracted leaves, an estimate from .noise | CI, noise |
-| Frame noise of the model against the .noise estimate | every corner, at the corner's temperature | within 0.3% (0.984 against 0.986 mV rms at tt) | | model and extracted leaves | CI, model |
-| Output noise of 10,000 model frames | tt | 0.99 mV rms | | model | `make model-records` |
-| Supply power, sensor current excluded | tt | 1.02 mW | at most 3 mW | extracted leaves | CI, frame |
+| Frame noise of the model against the .noise estimate | every corner, at the corner's temperature | within 0.3% (0.988 against 0.989 mV rms at tt) | | model and extracted leaves | CI, model |
+| Output noise of 10,000 model frames | tt | @REC_NOISE@ | | model | `make model-records` |
+| Supply power, sensor current excluded | tt | 1.02 mW | at most 3 mW | extracted macro | CI, frame |
 | Power of fcf_ctrl | fast corner, OpenSTA's default activity | 0.327 mW | | routed logic | CI, flow |
-| Residual after trim | 20, 65, 110 uA | 0.52 uA (ss_cold, 65 uA) | at most 1.0 uA | extracted leaves, with the logic | CI, trim |
-| Residual after trim, mismatch | tt, 10 seeds | 0.60 uA | at most 1.0 uA | extracted leaves, with the logic | CI, trim |
-| Residual after trim, mismatch population | tt, 1,000 draws, 20 to 110 uA | mean 0.26, sigma 0.18, worst 0.66 uA | at most 1.0 uA | model, trimmed by fcf_ctrl | `make trim-population` |
-| Residual after power-up and trim | 65 uA | 0.53 uA (ss_cold) | at most 1.0 uA | extracted leaves, with the logic | CI, powerup |
-| Drift of a trim made at 27 C | -20 to 85 C | 0.52 uA (ss_hot) | 3 uA (stretch) | extracted leaves, with the logic | CI, trim_temp |
-| Model against five transistor frames | every corner | 0.71 mV (ff_hot) | at most 4 mV | model and extracted leaves | CI, model |
-| `sample` edge after window 2 closes at the core's steering gate | every corner | 39.62 ns (ss_hot) | at least 39.5 ns (own row) | extracted leaves, with the logic | CI, frame |
-| Output at the `sample` edge against its value after 400 ns | every corner | 0.022 mV (ss_hot) | at most 1 mV (own row) | extracted leaves, with the logic | CI, frame |
-| Reset gate opens after the `sample` edge | every corner | 10.07 ns (ff_cold) | at least 9 ns (own row) | extracted leaves, with the logic | CI, frame |
-| Margin of `isig` and the summing node below vdd + 0.3 V, untrimmed frames at 110 uA | every corner | 0.45 V (ss_cold) | at least 0 (own row) | extracted leaves, with the logic | CI, untrimmed |
-| Latest arrival of the signal step before window 2 for an error under 1 mV | 20 uA of sensor bias, full scale | 10 ns (tt, ss_hot, ff_hot), 7 ns (ss_cold, ff_cold) | | extracted leaves | `make datasheet-margins`, arrival |
-| Output during a frame of twice full scale (1.6 pC) | every corner | 6 to 11 mV | | extracted leaves | `make datasheet-margins`, overload |
-| Error of the full-scale frame after the overload | every corner | 0.07 mV | | extracted leaves | `make datasheet-margins`, overload |
-| Output offset at zero charge, sigma | tt, 20 seeds | 3.5 mV | | extracted leaves | `make model-mismatch`, offsets |
-| Comparator offset in the channel, sigma | tt, 20 seeds | 3.7 mV | | extracted leaves | `make model-mismatch`, offsets |
+| Residual after trim | 20, 65, 110 uA | 0.52 uA (ss_cold, 65 uA) | at most 1.0 uA | extracted macro, with the logic | CI, trim |
+| Residual after trim, mismatch | tt, 10 seeds | 0.63 uA | at most 1.0 uA | extracted macro, with the logic | CI, trim |
+| Residual after trim, mismatch population | tt, 1,000 draws, 20 to 110 uA | @POP@ | at most 1.0 uA | model, trimmed by fcf_ctrl | `make trim-population` |
+| Residual after power-up and trim | 65 uA | 0.53 uA (ss_cold) | at most 1.0 uA | extracted macro, with the logic | CI, powerup |
+| Drift of a trim made at 27 C | -20 to 85 C | 0.52 uA (ss_hot) | 3 uA (stretch) | extracted macro, with the logic | CI, trim_temp |
+| Model against five transistor frames | every corner | 0.89 mV (ss_cold) | at most 4 mV | model and extracted macro | CI, model |
+| `sample` edge after window 2 closes at the core's steering gate | every corner | 39.58 ns (ss_hot) | at least 39.5 ns (own row) | extracted macro, with the logic | CI, frame |
+| Output at the `sample` edge against its value after 400 ns | every corner | 0.022 mV (ss_hot) | at most 1 mV (own row) | extracted macro, with the logic | CI, frame |
+| Reset gate opens after the `sample` edge | every corner | 10.10 ns (ff_cold) | at least 9 ns (own row) | extracted macro, with the logic | CI, frame |
+| Margin of `isig` and the summing node below vdd + 0.3 V, untrimmed frames at 110 uA | every corner | 0.60 V (ss_cold) | at least 0 (own row) | extracted macro, with the logic | CI, untrimmed |
+| Input time constant at 20 uA through the bump pad, input on `vdump` | every corner | @TAU@ | at most 4.0 ns (own row) | extracted macro | CI, fcf_channel.toml |
+| Latest arrival of the signal step before window 2 for an error under 1 mV | 20 uA of sensor bias, full scale | @ARRIVAL@ | | extracted macro | `make datasheet-margins`, arrival |
+| Output during a frame of twice full scale (1.6 pC) | every corner | @OVER@ | | extracted macro | `make datasheet-margins`, overload |
+| Error of the full-scale frame after the overload | every corner | @OVER_ERR@ | | extracted macro | `make datasheet-margins`, overload |
+| Output offset at zero charge, sigma | tt, 20 seeds | @OFF@ | | extracted macro | `make model-mismatch`, offsets |
+| Comparator offset in the channel, sigma | tt, 20 seeds | @COFF@ | | extracted macro | `make model-mismatch`, offsets |
+| Comparator decision at 1 mV of settled input | every corner | 1.52 ns (ss_cold) | at most 3 ns (own row) | extracted comparator | CI, fcf_comparator.toml |
+| Comparator recovery, a step from either rail to a right 1 mV decision | every corner | 10 ns (ss_hot) | at most 60 ns (own row), the least time that the trim leaves | extracted comparator | CI, fcf_comparator.toml |
 | fcf_ctrl setup and hold slack, 5% derate | slow and fast corners | 5.46 and 0.129 ns | at least 0 | routed logic | CI, flow |
-| Area of the six analog leaves | | 27,837 um2 | | layout | CI, the leaf configurations |
+| Area of the macro, and of its six leaves | | 39,740 um2, 27,837 um2 (70.0%) | | layout | CI, fcf_channel.toml and the leaf configurations |
 
 The arrival is the midpoint of a 2 ns step, measured in steps of 25, 15, 10, 7, 5, 3 and 1 ns before window 2 opens. The last lead that still gives an error under 1 mV is quoted, so the true limit lies between it and the next later step. At 20 uA the cascode's input time constant is longest, which sets this margin. The frame benches bring the step 14 ns before window 2. During an overload the output stops near ground, and the reset that follows restores the next frame.
 
-The extracted leaves settle as fast as the schematic (18.2 against 18.3 ns at the worst corner), and layout lowers the worst phase margin from 84.4 to 79.7 deg. The metal5 shield over Cf adds 35 fF to the top plate's net, and the compensation MIM is sized for it on the extraction. The schematic of a drawn leaf carries no wire loads, so it lacks that plate capacitance and is over-compensated: its residual error reaches 7.9 mV at ff_cold, against 2.68 mV at the worst corner for the drawn core, which the row judges. Cf is sized on the extraction too, so the schematic swings 5% more than the drawn channel at tt.
+The extracted macro settles in 18.7 ns against the schematic's 18.0 ns at the worst corner, and layout lowers the worst phase margin from 84.7 to 80.0 deg. The metal5 shield over Cf adds 35 fF to the top plate's net, and the compensation MIM is sized for it on the extraction. The schematic of a drawn leaf carries no wire loads, so it lacks that plate capacitance and is over-compensated: its residual error reaches 7.8 mV at ff_hot, against 2.62 mV at the worst corner for the drawn macro, which the row judges. Cf is sized on the extraction too, so the schematic swings @SCH_PCT@ more than the drawn channel at tt.
 
 ## Layout of the leaves
 
-Every analog leaf is drawn in Magic from the kit's device generators, by one script a leaf in layout/ with the procedures that they share in layout/lib/draw.tcl (`make layout`). Each leaf has a configuration of its own in signoff/, which checks it with Magic's and KLayout's DRC and with netgen's LVS and runs one row on that leaf alone from its extraction. Every channel bench simulates every leaf from its extraction, capacitance only. The picture shows the leaves at one scale (`make layout-plot`).
+Every analog leaf is drawn in Magic from the kit's device generators, by one script a leaf in layout/ with the procedures that they share in layout/lib/draw.tcl (`make layout`). Each leaf has a configuration of its own in signoff/, which checks it with Magic's and KLayout's DRC and with netgen's LVS and runs one row on that leaf alone from its extraction. The picture shows the leaves at one scale (`make layout-plot`).
 
 ![Drawn leaves at one scale](leaves_layout.png)
 
