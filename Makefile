@@ -102,24 +102,23 @@ layout-plot: layout
 channel-plot: build/layout/fcf_channel.gds
 	$(PYTHON) scripts/plot_layout.py doc/channel_layout.png build/layout/fcf_channel.gds --scale 3 --outline
 
-# Short benches at the crossed corners, one run at a time, outside CI
-# Every run goes ahead after a failure, so that one pass lists them all, and the target fails at the end.
+# Short benches at the crossed corners, one corner at a time with CROSSED_JOBS runs at once, outside CI
+# Every corner goes ahead after a failure, so that one pass lists them all, and the target fails at the end.
 CROSSED_CONFIG := crossed/fcf_crossed.toml
 CROSSED_CORNERS := ss_cold_1v89 ff_hot_1v71 ss_hot_rc_low ss_cold_rc_low ff_hot_rc_high ff_cold_rc_high sf_hot sf_cold fs_hot fs_cold
 CROSSED_BENCHES := $(BLOCK_BENCHES) step loop frame
+CROSSED_JOBS ?= 4
 .PHONY: crossed
 crossed: setup all leaves
 	mkdir -p build/crossed
 	rm -f build/crossed/failed.txt
 	for corner in $(CROSSED_CORNERS); do \
-		for bench in $(CROSSED_BENCHES); do \
-			signoff sim $(CROSSED_CONFIG) $$bench --corner $$corner --samples 0 --out build/crossed/$${bench}_$$corner \
-				> build/crossed/$${bench}_$$corner.log 2>&1 \
-				|| echo "$$bench $$corner exit $$?" >> build/crossed/failed.txt; \
-			cat build/crossed/$${bench}_$$corner.log; \
-		done; \
+		signoff sim $(CROSSED_CONFIG) $(CROSSED_BENCHES) --corner $$corner --samples 0 -j $(CROSSED_JOBS) \
+			--out build/crossed/$$corner > build/crossed/$$corner.log 2>&1 \
+			|| echo "$$corner exit $$?" >> build/crossed/failed.txt; \
+		cat build/crossed/$$corner.log; \
 	done
-	@if test -s build/crossed/failed.txt; then echo "crossed: failed runs"; cat build/crossed/failed.txt; exit 1; fi
+	@if test -s build/crossed/failed.txt; then echo "crossed: failed corners"; cat build/crossed/failed.txt; exit 1; fi
 	@echo "crossed: every run completed, rows met"
 
 # Control logic through the stock OpenROAD flow, in build/flow

@@ -240,8 +240,8 @@ every leaf drawn.
        shield
      - Medium
      - ``inn`` and ``sum`` are pins 0.8 um apart on the core's bottom edge, with ``vss`` guard lines on
-       both sides. ``inn`` runs to them on metal2 between ``vss`` lines. fcf_channel carries 3 fF for the
-       strap until the macro is drawn
+       both sides. ``inn`` runs to them on metal2 between ``vss`` lines. The macro joins them with a
+       0.8 um strap, and carries the guard lines round it
      - Extraction of fcf_core, ``loop`` and ``phase_margin`` at every corner
    * - 28
      - No run had the bump pad or its route on ``in``. At ss_hot 10 fF more took the cascode's input
@@ -298,7 +298,8 @@ every leaf drawn.
      - The sink's ``isig`` and codes are on its top edge, which faces the core. The core's ``out`` is
        on its left edge. fcf_flip_drive's outputs are on its bottom edge in the core's order (rstn,
        rstp, phu, phu_b, phf, phf_b, phs, phs_b, phd, phd_b)
-     - Each leaf's LVS in its own configuration. The wire lengths are checked in the macro
+     - Each leaf's LVS in its own configuration, and the macro's LVS. The macro script prints the
+       drawn length of each phase line, and each pair's two lines are of one length
    * - 34
      - After a reset with neither a trim nor a code load, fcf_ctrl ran frames with both codes at 0. At
        110 uA every window pushed 5.5 pC into the filter and ``isig`` rose 0.77 V above vdd at ss_cold,

@@ -110,7 +110,7 @@ Limits are the specification's. "CI" is `signoff run signoff/fcf.toml` in the CI
 |---|---|---|---|---|---|
 | Full-scale frame settled to 1 mV, trimmed channel | tt / every corner | 16.1 / 18.8 ns | at most 40 ns | extracted macro, with the logic | CI, frame |
 | 0.8 V step settled to 1 mV | every corner | 18.0 ns schematic (ss_hot), 18.7 ns extracted (ss_hot) | at most 40 ns | schematic and extracted macro | step |
-| Transfer for 0.8 pC, out at `sample` of a frame without charge minus that of a full-scale frame | tt | 0.7962 V extracted, @SCH_SPAN@ V schematic | 0.792 to 0.808 V extracted (own row) | extracted macro and schematic | CI, inl |
+| Transfer for 0.8 pC, out at `sample` of a frame without charge minus that of a full-scale frame | tt | 0.7962 V extracted, 0.838 V schematic | 0.792 to 0.808 V extracted (own row) | extracted macro and schematic | CI, inl |
 | Endpoint INL, 0 to 0.8 pC | every corner | 0.158% (ss_cold) | at most 0.5% | extracted macro | CI, inl |
 | Endpoint INL with frame noise | tt, 10,000 frames | @REC_INL@ | | model | `make model-records` |
 | Output error for a 3 uA residual | every corner | 2.62 mV extracted (ss_cold), 7.76 mV schematic (ff_hot) | at most 6 mV, extracted | extracted macro and schematic | residual |
@@ -130,12 +130,12 @@ Limits are the specification's. "CI" is `signoff run signoff/fcf.toml` in the CI
 | Output at the `sample` edge against its value after 400 ns | every corner | 0.022 mV (ss_hot) | at most 1 mV (own row) | extracted macro, with the logic | CI, frame |
 | Reset gate opens after the `sample` edge | every corner | 10.10 ns (ff_cold) | at least 9 ns (own row) | extracted macro, with the logic | CI, frame |
 | Margin of `isig` and the summing node below vdd + 0.3 V, untrimmed frames at 110 uA | every corner | 0.60 V (ss_cold) | at least 0 (own row) | extracted macro, with the logic | CI, untrimmed |
-| Input time constant at 20 uA through the bump pad, input on `vdump` | every corner | @TAU@ | at most 4.0 ns (own row) | extracted macro | CI, fcf_channel.toml |
-| Latest arrival of the signal step before window 2 for an error under 1 mV | 20 uA of sensor bias, full scale | @ARRIVAL@ | | extracted macro | `make datasheet-margins`, arrival |
-| Output during a frame of twice full scale (1.6 pC) | every corner | @OVER@ | | extracted macro | `make datasheet-margins`, overload |
-| Error of the full-scale frame after the overload | every corner | @OVER_ERR@ | | extracted macro | `make datasheet-margins`, overload |
-| Output offset at zero charge, sigma | tt, 20 seeds | @OFF@ | | extracted macro | `make model-mismatch`, offsets |
-| Comparator offset in the channel, sigma | tt, 20 seeds | @COFF@ | | extracted macro | `make model-mismatch`, offsets |
+| Input time constant at 20 uA through the bump pad, input on `vdump` | every corner | 3.92 ns (ss_hot) | at most 4.0 ns (own row) | extracted macro | CI, fcf_channel.toml |
+| Latest arrival of the signal step before window 2 for an error under 1 mV | 20 uA of sensor bias, full scale | 10 ns (tt, ss_hot, ff_hot), 7 ns (ss_cold, ff_cold) | | extracted macro | `make datasheet-margins`, arrival |
+| Output during a frame of twice full scale (1.6 pC) | every corner | 6 to 11 mV | | extracted macro | `make datasheet-margins`, overload |
+| Error of the full-scale frame after the overload | every corner | 0.07 mV | | extracted macro | `make datasheet-margins`, overload |
+| Output offset at zero charge, sigma | tt, 20 seeds | 3.3 mV | | extracted macro | `make model-mismatch`, offsets |
+| Comparator offset in the channel, sigma | tt, 20 seeds | 4.7 mV | | extracted macro | `make model-mismatch`, offsets |
 | Comparator decision at 1 mV of settled input | every corner | 1.52 ns (ss_cold) | at most 3 ns (own row) | extracted comparator | CI, fcf_comparator.toml |
 | Comparator recovery, a step from either rail to a right 1 mV decision | every corner | 10 ns (ss_hot) | at most 60 ns (own row), the least time that the trim leaves | extracted comparator | CI, fcf_comparator.toml |
 | fcf_ctrl setup and hold slack, 5% derate | slow and fast corners | 5.46 and 0.129 ns | at least 0 | routed logic | CI, flow |
@@ -143,7 +143,7 @@ Limits are the specification's. "CI" is `signoff run signoff/fcf.toml` in the CI
 
 The arrival is the midpoint of a 2 ns step, measured in steps of 25, 15, 10, 7, 5, 3 and 1 ns before window 2 opens. The last lead that still gives an error under 1 mV is quoted, so the true limit lies between it and the next later step. At 20 uA the cascode's input time constant is longest, which sets this margin. The frame benches bring the step 14 ns before window 2. During an overload the output stops near ground, and the reset that follows restores the next frame.
 
-The extracted macro settles in 18.7 ns against the schematic's 18.0 ns at the worst corner, and layout lowers the worst phase margin from 84.7 to 80.0 deg. The metal5 shield over Cf adds 35 fF to the top plate's net, and the compensation MIM is sized for it on the extraction. The schematic of a drawn leaf carries no wire loads, so it lacks that plate capacitance and is over-compensated: its residual error reaches 7.8 mV at ff_hot, against 2.62 mV at the worst corner for the drawn macro, which the row judges. Cf is sized on the extraction too, so the schematic swings @SCH_PCT@ more than the drawn channel at tt.
+The extracted macro settles in 18.7 ns against the schematic's 18.0 ns at the worst corner, and layout lowers the worst phase margin from 84.7 to 80.0 deg. The metal5 shield over Cf adds 35 fF to the top plate's net, and the compensation MIM is sized for it on the extraction. The schematic of a drawn leaf carries no wire loads, so it lacks that plate capacitance and is over-compensated: its residual error reaches 7.8 mV at ff_hot, against 2.62 mV at the worst corner for the drawn macro, which the row judges. Cf is sized on the extraction too, so the schematic swings 5% more than the drawn channel at tt.
 
 ## Layout of the leaves
 
