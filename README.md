@@ -129,7 +129,7 @@ The comparator bench times its 1 mV decisions after a settled input. The compara
 
 ## Block benches
 
-These figures are from `make blocks` at typical and `make model-mismatch` (the offsets bench over 20 seeds), both run on 20 Dec 2026 on the design as committed, from `make ota-gain` (ff_hot and ss_cold) and `make comparator-offset` (20 seeds), run earlier that day on the same OTA and comparator, which have not changed since, and from the CI run and the model's make targets where the row says so. Every drawn leaf is its extraction wherever a bench uses it, and fcf_ota on its own is its schematic without wire loads. They check each block against its share of the budget and gate nothing.
+These figures are from `make blocks` at typical, `make comparator-offset` (20 seeds) and `make model-mismatch` (the offsets bench over 20 seeds), run on 20 Dec 2026 on the design as committed, from `make ota-gain` (ff_hot and ss_cold), run earlier that day on the same OTA, which has not changed since, and from the CI run and the model's make targets where the row says so. Every drawn leaf is its extraction wherever a bench uses it, the channel's benches use the extracted macro, and fcf_ota on its own is its schematic without wire loads. They check each block against its share of the budget and gate nothing.
 
 | Block | Figure | Value | Budget |
 |---|---|---|---|
@@ -145,24 +145,25 @@ These figures are from `make blocks` at typical and `make model-mismatch` (the o
 | fcf_sink | Bias line noise against the DAC's, 1 to 10 MHz | 5.4% | under 10% |
 | fcf_cascode | Input time constant at 20 uA, bump pad and 3 fF of route | **3.33 ns, over budget** | under 2.5 ns |
 | fcf_cascode | Capacitance added to isig | 69 fF | about 0.1 pF with the sink's |
-| fcf_bias | `ib_sink` into the sink's replica (tt, and over the five corners in the bias_mirror bench) | 10.19 uA, 10.05 to 10.28 uA | 10 uA |
-| fcf_comparator | Decision delay at 1 mV | 1.05 ns | under 3 ns |
+| fcf_bias | `ib_sink` into the sink's replica (tt, and over the five corners in the bias_mirror bench) | 10.22 uA, 10.05 to 10.28 uA | 10 uA |
+| fcf_comparator | Decision delay at 1 mV of settled input | 1.05 ns | under 3 ns |
+| fcf_comparator | Recovery from either rail to a right 1 mV decision | 8 ns | under 60 ns |
 | fcf_comparator | Input-referred offset sigma, 20 seeds | 3.69 mV | at most 6 mV |
-| fcf_comparator | Kickback on the input | 0.82 mV | |
-| fcf_channel | Rest level at zero charge against VREF, sigma over 20 seeds (range -2.2 to 10.0 mV) | 3.5 mV | |
-| fcf_channel | Comparator offset in the channel, sigma over 20 seeds | 3.7 mV | at most 6 mV |
+| fcf_comparator | Kickback on the input | 0.74 mV | |
+| fcf_channel | Rest level at zero charge against VREF, sigma over 20 seeds (range -1.3 to 11.4 mV) | 3.3 mV | |
+| fcf_channel | Comparator offset in the channel, sigma over 20 seeds | 4.7 mV | at most 6 mV |
 | fcf_ctrl | `bias_fast` falls after `rst_n` rises (cosim_smoke) | 23.4 ns | after the synchroniser |
 | fcf_ctrl | `done` after a code load, from `rst_n` rising (cosim_smoke) | 23.5 ns | after the synchroniser |
 | fcf_ctrl | Routed on sky130hd: cells, power at the fast corner (flow, CI run) | 2,206 um2, 0.327 mW | |
-| model | Cf at tt, ss, ff (model bench in the CI run) | 0.998, 1.118, 0.885 pF | 1.00 pF at tt |
-| model | Window 2 against 50 ns, over the five corners | -0.13 to +0.01 ns | |
-| model | Rest level against VREF, over the five corners | 2.9 to 7.2 mV | |
+| model | Cf at tt, ss, ff (model bench in the CI run) | 0.999, 1.119, 0.886 pF | 1.00 pF at tt |
+| model | Window 2 against 50 ns, over the five corners | -0.33 to -0.26 ns | |
+| model | Rest level against VREF, over the five corners | 2.8 to 7.2 mV | |
 | model | Coarse and fine unit at tt, in the channel with `ib_sink` from fcf_bias | 7.643, 0.601 uA | 7.5, 0.6 uA |
 | model | Frame noise of the model against the .noise estimate, over the five corners | within 0.3% | |
 | model | 10,000 frames at tt with noise (`make model-records`): INL, rms | 0.008%, 0.99 mV | |
-| model | Trim over 1,000 mismatch draws by fcf_ctrl (`make trim-population`): mean, sigma, worst | 0.26, 0.18, 0.66 uA | at most 1.0 uA |
+| model | Trim over 1,000 mismatch draws by fcf_ctrl (`make trim-population`): mean, sigma, worst | 0.25, 0.18, 0.66 uA | at most 1.0 uA |
 
-The cascode's input time constant misses the plan's 2.5 ns because a single pfet of the kit reaches at most about 17.5 gm/Id at 20 uA, so the sensor's 1 pF alone gives 2.9 ns. Its own row holds it at 4.0 ns, which the datasheet's arrival margin assumes. The `arrival` bench (`make datasheet-margins`) shows that at 20 uA a full-scale step must reach its midpoint at least 10 ns before window 2 opens for an error under 1 mV. The frame benches bring it 14 ns before, so their figures do not show it. The comparator's preamplifier takes its bias from the supply through a res_high_po tail, not from `ibias`. It has no feedback loop, so it has no start-up state. The rest level comes from the `offsets` bench, a frame without charge with the code's current cancelled, and the comparator offset in the channel from the same bench, with the output ramped through VREF at 0.1 mV/ns and the comparator strobed every 10 ns. The comparator's kickback rose from 0.38 to 0.82 mV once drawn, because the extraction couples the preamplifier's outputs to `inn` by about 0.7 fF. The offset bench includes it.
+The cascode's input time constant misses the plan's 2.5 ns because a single pfet of the kit reaches at most about 17.5 gm/Id at 20 uA, so the sensor's 1 pF alone gives 2.9 ns. Its own row holds it at 4.0 ns, and the macro's row holds the same 4.0 ns through the pad and the wires, which the datasheet's arrival margin assumes. The `arrival` bench (`make datasheet-margins`) shows that at 20 uA a full-scale step must reach its midpoint at least 10 ns before window 2 opens for an error under 1 mV. The frame benches bring it 14 ns before, so their figures do not show it. The comparator's preamplifier takes its bias from the supply through a res_high_po tail, not from `ibias`. It has no feedback loop, so it has no start-up state. The rest level comes from the `offsets` bench, a frame without charge with the code's current cancelled, and the comparator offset in the channel from the same bench, with the output ramped through VREF at 0.1 mV/ns and the comparator strobed every 10 ns. The comparator's offset sigma in the channel reads 4.7 mV on the macro, against 3.7 mV on the joined leaves before and 3.69 mV for the comparator alone. The flat extraction orders its devices differently, so the same 20 seeds give each device other draws, and a sigma from 20 seeds is known only to about 16%. No run separated the wires' part. The trim's residual rows, run with the macro and its mismatch, still hold (0.63 uA at worst over 30 runs).
 
 ## Sign-off
 

@@ -112,17 +112,17 @@ Limits are the specification's. "CI" is `signoff run signoff/fcf.toml` in the CI
 | 0.8 V step settled to 1 mV | every corner | 18.0 ns schematic (ss_hot), 18.7 ns extracted (ss_hot) | at most 40 ns | schematic and extracted macro | step |
 | Transfer for 0.8 pC, out at `sample` of a frame without charge minus that of a full-scale frame | tt | 0.7962 V extracted, 0.838 V schematic | 0.792 to 0.808 V extracted (own row) | extracted macro and schematic | CI, inl |
 | Endpoint INL, 0 to 0.8 pC | every corner | 0.158% (ss_cold) | at most 0.5% | extracted macro | CI, inl |
-| Endpoint INL with frame noise | tt, 10,000 frames | @REC_INL@ | | model | `make model-records` |
+| Endpoint INL with frame noise | tt, 10,000 frames | 0.008% | | model | `make model-records` |
 | Output error for a 3 uA residual | every corner | 2.62 mV extracted (ss_cold), 7.76 mV schematic (ff_hot) | at most 6 mV, extracted | extracted macro and schematic | residual |
 | Phase margin, integrating, 0.5 pF | every corner | 84.7 deg schematic (ff_hot), 80.0 deg extracted (ff_cold) | at least 55 deg | schematic and extracted leaves | loop |
 | Output noise, 110 uA sunk | 85 C | 1.07 mV rms (ff_hot) | at most 1.5 mV rms | extracted leaves, an estimate from .noise | CI, noise |
 | Frame noise of the model against the .noise estimate | every corner, at the corner's temperature | within 0.3% (0.988 against 0.989 mV rms at tt) | | model and extracted leaves | CI, model |
-| Output noise of 10,000 model frames | tt | @REC_NOISE@ | | model | `make model-records` |
+| Output noise of 10,000 model frames | tt | 0.99 mV rms | | model | `make model-records` |
 | Supply power, sensor current excluded | tt | 1.02 mW | at most 3 mW | extracted macro | CI, frame |
 | Power of fcf_ctrl | fast corner, OpenSTA's default activity | 0.327 mW | | routed logic | CI, flow |
 | Residual after trim | 20, 65, 110 uA | 0.52 uA (ss_cold, 65 uA) | at most 1.0 uA | extracted macro, with the logic | CI, trim |
 | Residual after trim, mismatch | tt, 10 seeds | 0.63 uA | at most 1.0 uA | extracted macro, with the logic | CI, trim |
-| Residual after trim, mismatch population | tt, 1,000 draws, 20 to 110 uA | @POP@ | at most 1.0 uA | model, trimmed by fcf_ctrl | `make trim-population` |
+| Residual after trim, mismatch population | tt, 1,000 draws, 20 to 110 uA | mean 0.25, sigma 0.18, worst 0.66 uA | at most 1.0 uA | model, trimmed by fcf_ctrl | `make trim-population` |
 | Residual after power-up and trim | 65 uA | 0.53 uA (ss_cold) | at most 1.0 uA | extracted macro, with the logic | CI, powerup |
 | Drift of a trim made at 27 C | -20 to 85 C | 0.52 uA (ss_hot) | 3 uA (stretch) | extracted macro, with the logic | CI, trim_temp |
 | Model against five transistor frames | every corner | 0.89 mV (ss_cold) | at most 4 mV | model and extracted macro | CI, model |
