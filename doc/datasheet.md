@@ -236,11 +236,11 @@ The extracted figures come from `signoff extract signoff/fcf_channel.toml fcf_ch
 
 ![Transfer and INL at typical](transfer_tt.png)
 
-Settled output and endpoint INL at tt, from the inl bench on the schematic and with every leaf extracted (`make datasheet-plots`). Cf is sized on the extraction, whose coupling from `out` and the top plate to the summing node adds to the MIM, so the schematic swings about 5% more for the same charge.
+Settled output and endpoint INL at tt, from the inl bench on the schematic and on the extracted macro (`make datasheet-plots`). Cf is sized on the extraction, whose coupling from `out` and the top plate to the summing node adds to the MIM, so the schematic swings about 5% more for the same charge.
 
 ![Settling at typical](settling_tt.png)
 
-Distance from the final value after window 2 closes and after the reset of a full-scale frame, at tt, from the step bench on the schematic and with every leaf extracted (`make datasheet-plots`). The dashed line is the 1 mV band.
+Distance from the final value after window 2 closes and after the reset of a full-scale frame, at tt, from the step bench on the schematic and on the extracted macro (`make datasheet-plots`). The dashed line is the 1 mV band.
 
 ![Trim residual over a mismatch population](trim_residual_histogram.png)
 
@@ -248,4 +248,4 @@ Residual after trim for 1,000 mismatch draws of the sink's bit currents and the 
 
 ![Trim and frames at typical](frame_tt.png)
 
-The frame bench at the typical corner (every leaf extracted, `make frame`): the trim search, a frame without signal, a full-scale frame, and a full-scale frame whose settle and reset phases are held for 400 ns.
+The frame bench at the typical corner (the extracted macro, `make frame`): the trim search, a frame without signal, a full-scale frame, and a full-scale frame whose settle and reset phases are held for 400 ns.
