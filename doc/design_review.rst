@@ -135,9 +135,9 @@ every leaf drawn.
      - Only fcf_core is drawn, so the wiring of the break-before-make drivers and the phase
        lines into the core is not extracted
      - Low
-     - The phase generators and gate drivers form their own leaf, fcf_flip_drive, which stays a
-       schematic with estimated wire loads of 4 to 8 fF on every phase line
-     - Every channel bench simulates fcf_flip_drive beside the extracted core
+     - The phase generators and gate drivers form their own leaf, fcf_flip_drive, now drawn, and
+       the macro draws the phase lines into the core, each complementary pair of one length
+     - Every channel bench simulates the extracted macro, phase lines included
    * - 17
      - A row still missed after three attempts could be released as it stands, because nothing
        marks it apart from a row that is merely late
