@@ -206,28 +206,38 @@ The model and the logic have their own targets:
 
 ## Run times
 
-One ngspice thread a run. Times are wall-clock seconds of one run (the median), taken from the file times in each run's folder of the CI run on a clean clone on 20 Dec 2026 on 8 cores, with eight runs at a time. That `signoff run signoff/fcf.toml` took 46 minutes, of which the three planted faults took 228 s, and the checks of the six leaf configurations 3 minutes together. The whole of .ci/run took 49.1 minutes and 323 CPU minutes (user and system time of every process it ran). A first run of `make signoff` on the same design gave the same figures in every configuration and took 50 minutes.
+One ngspice thread a run, four runs at a time (`SIGNOFF_JOBS`, 4 by default). Times are wall-clock seconds of one run (the median), taken from the file times in each run's folder of the CI run on a clean clone on 20 Dec 2026 on 8 cores, at commit 997e22f. Later commits change only the documents. That `signoff run signoff/fcf.toml` took 20.6 minutes, of which the three planted faults took 166 s, and the seven configurations of the macro and the leaves took 5 minutes together. The whole of .ci/run took 25.4 minutes and **84.6 CPU minutes** (user and system time of every process it ran).
 
-This misses the 70 CPU minutes that the project aims at. The machine of this run is slower than that of the run of 19 Dec: the trim deck alone took 92 s on one idle core and 188 s with eight runs at a time, where the earlier run took 49 s. The design's netlists are about as large as before (the trim deck of the former leaves took 104 s on the same idle core). Every channel deck now sets one ngspice thread, as the notes require. Before, ngspice loaded the devices on every core for no gain in wall-clock time, which doubled the CPU time of each run. The cost of the trim and powerup benches, whose dumps into VDUMP run on for 1 us, is left for the macro's CI.
+This misses the 70 CPU minutes that the project aims at. A run of `make test` on the same design an hour earlier, on the same machine, took 71.8 CPU minutes, and the trim deck alone took 22 s a run there against 32 s here: this machine's speed moves by about a quarter from one hour to the next. The channel benches are about 80% of the cost, and the trim alone 28%. No row, corner, current or mismatch sample was dropped. The runs were made shorter in these ways, each checked against the figures before it:
+
+| Change | Benches | Effect |
+|---|---|---|
+| A digital clock (d_osc) in place of a pulse source, whose edges cut the time step every 5 ns | frame, trim, powerup, untrimmed, trim_temp | a third fewer time points |
+| KLU as the sparse solver | every channel deck | about a sixth less time |
+| A step limit of 1 ns (3 ns in trim and powerup) in place of 0.2 or 0.5 ns | frame, inl, step, residual, untrimmed, trim, powerup, the model's decks | about half the time; settle figures move by up to 0.4 ns |
+| The clock stopped in the first frame's reset, the dump averaged over 200 ns in place of 500 ns after 1 us | trim, powerup, trim_temp | 1,330 in place of 2,250 ns a trim; residuals within 1 nA |
+| ngspice's analog trtol of 7, which XSPICE lowers to 1 | trim, powerup, trim_temp | 40% less time; codes unchanged, residuals within 1 nA |
+| Five transistor frames in a deck of their own, in place of the INL bench's nine | model | 1,320 in place of 2,200 ns |
+| The macro's input pole from an AC run | channel_input | a few seconds in place of 80 s a corner |
 
 | Bench | Runs | Seconds a run | What it runs |
 |---|---|---|---|
-| frame | 5 | 313 | fcf_channel with fcf_ctrl in d_cosim: trim at 65 uA, frames of 0 and 0.8 pC, settle and reset held 400 ns |
-| trim | 45 | 188 | Trim at 20, 65 and 110 uA at five corners, and 30 mismatch runs |
-| powerup | 5 | 508 | Supply ramp, 8 us in reset, trim at 65 uA, residual through VDUMP |
-| model | 5 | 463 | Block runs for the fit (sink, OTA gain, loop, trim window, comparator, noise, core frames), then the INL bench's frames |
-| trim_temp | 5 | 193 | Trim at 27 C, then the residual at -20 and 85 C |
-| untrimmed | 5 | 49 | Three frames at 110 uA with neither a trim nor a code load |
-| step | 5 | 98 | Full-scale frame at fixed codes, settle and reset held 400 ns |
-| inl | 5 | 214 | Nine frames from 0 to 0.8 pC |
-| residual | 5 | 95 | Frames with +3, 0 and -3 uA of residual |
-| loop | 5 | 22 | Tian probe at the inn/sum join, integrating and reset configurations |
-| noise | 5 | 31 | .noise of the integrating configuration, frame weighting in Python |
-| flow | 1 | 264 | fcf_ctrl through the OpenROAD flow, slow and fast corners |
-| logic, logic_reset | 1 each | 10, 1 | fcf_ctrl in Icarus |
-| sink_step, sink_dac | 5 each | 8, 4 | Sink current after a code change, sink steps |
+| trim | 45 | 32 | Trim at 20, 65 and 110 uA at five corners, and 30 mismatch runs |
+| model | 5 | 136 | Block runs for the fit (sink, OTA gain, loop, trim window, comparator, noise, core frames), then five transistor frames |
+| frame | 5 | 81 | fcf_channel with fcf_ctrl in d_cosim: trim at 65 uA, frames of 0 and 0.8 pC, settle and reset held 400 ns |
+| inl | 5 | 61 | Nine frames from 0 to 0.8 pC |
+| trim_temp | 5 | 38 | Trim at 27 C, then the residual at -20 and 85 C |
+| powerup | 5 | 38 | Supply ramp, 8 us in reset, trim at 65 uA, residual through VDUMP |
+| residual | 5 | 31 | Frames with +3, 0 and -3 uA of residual |
+| untrimmed | 5 | 25 | Three frames at 110 uA with neither a trim nor a code load |
+| step | 5 | 23 | Full-scale frame at fixed codes, settle and reset held 400 ns |
+| noise | 5 | 26 | .noise of the integrating configuration, frame weighting in Python |
+| loop | 5 | 21 | Tian probe at the inn/sum join, integrating and reset configurations |
+| flow | 1 | 206 | fcf_ctrl through the OpenROAD flow, slow and fast corners |
+| logic, logic_reset | 1 each | 8, 0.3 | fcf_ctrl in Icarus |
+| sink_step, sink_dac | 5 each | 7, 3 | Sink current after a code change, sink steps |
 
-`cosim_smoke` no longer runs in CI, because no row reads it. `make blocks` runs it.
+`cosim_smoke` does not run in CI, because no row reads it. `make blocks` runs it.
 
 ## Files
 
