@@ -208,7 +208,7 @@ The model and the logic have their own targets:
 
 One ngspice thread a run, four runs at a time (`SIGNOFF_JOBS`, 4 by default). Times are wall-clock seconds of one run (the median), taken from the file times in each run's folder of the final CI run on a clean clone on 20 Dec 2026 on 8 cores, at commit f998bfe. That `signoff run signoff/fcf.toml` took 22.5 minutes, of which the three planted faults took 182 s, and the seven configurations of the macro and the leaves took 7 minutes together. The whole of .ci/run took 28.9 minutes and **94.3 CPU minutes** (user and system time of every process it ran).
 
-This misses the 70 CPU minutes that the project aims at. The same design gave identical figures in three runs on this machine that afternoon: `make test` took 71.8 CPU minutes, a CI run at 997e22f (whose later commits change only the documents) 84.6, and the final run 94.3. The trim deck took a median of 22, 32 and 33 s a run in them: this machine's speed moves by a third from one hour to the next. The channel benches are about 80% of the cost, and the trim alone 28%. No row, corner, current or mismatch sample was dropped. The runs were made shorter in these ways, each checked against the figures before it:
+This misses the 70 CPU minutes that the project aims at. The same design gave identical figures in three runs on this machine that afternoon: `make test` took 71.8 CPU minutes, a CI run at 997e22f (whose later commits change only the documents) 84.6, and the final run 94.3. The trim deck took a median of 24, 32 and 33 s a run in them: this machine's speed moves by a third from one hour to the next. The channel benches are about 80% of the cost, and the trim alone 28%. No row, corner, current or mismatch sample was dropped. The runs were made shorter in these ways, each checked against the figures before it:
 
 | Change | Benches | Effect |
 |---|---|---|
