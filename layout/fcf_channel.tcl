@@ -62,6 +62,15 @@ proc across {x1 x2 y} { seg metal2 $x1 $y $x2 $y 0.3 }
 proc updown {x y1 y2} { seg metal3 $x $y1 $x $y2 0.3 }
 proc turn {x y} { cut 2 $x $y }
 
+# From x on a net's channel track across to its lane, and down the lane to the bottom edge
+proc to_lane {net x} {
+    global track lane
+    turn $x $track($net)
+    across $lane($net) $x $track($net)
+    turn $lane($net) $track($net)
+    updown $lane($net) 0.15 $track($net)
+}
+
 # Via from metal3 to metal4, its metal3 landing large enough for area and enclosure
 proc via34 {x y} {
     cut 3 $x $y
@@ -87,6 +96,13 @@ proc via45 {x y} {
 proc stack {x y} {
     stack4 $x $y
     via45 $x $y
+}
+
+# Metal4 spur from a metal1 rail at (x, y) up or down to a metal5 strap at y_strap
+proc spur {x y y_strap} {
+    stack4 $x $y
+    seg metal4 $x $y $x $y_strap 0.6
+    via45 $x $y_strap
 }
 
 # Place the leaves
@@ -180,18 +196,12 @@ updown $lane(vref) 0.15 $track(vref)
 lassign [at fcf_bias -3.3 5.875] x_pin y_pin
 turn $x_pin $y_pin
 updown $x_pin $y_pin $track(ibias)
-turn $x_pin $track(ibias)
-across $x_pin $lane(ibias) $track(ibias)
-turn $lane(ibias) $track(ibias)
-updown $lane(ibias) 0.15 $track(ibias)
+to_lane ibias $x_pin
 
 # vdump from the core's pin, across the isig trunk, to its lane
 set x_vdump [ax fcf_core 119.7 0]
 updown $x_vdump $track(vdump) [ay fcf_core 0 -1.8]
-turn $x_vdump $track(vdump)
-across $lane(vdump) $x_vdump $track(vdump)
-turn $lane(vdump) $track(vdump)
-updown $lane(vdump) 0.15 $track(vdump)
+to_lane vdump $x_vdump
 
 # vcasc from the cascode's right edge, down past it and along the channel to its lane
 lassign [at fcf_cascode -1.715 10.52] x_pin y_pin
@@ -199,10 +209,7 @@ set x_vcasc [expr {$x_pin + 0.8}]
 seg metal2 $x_pin $y_pin $x_vcasc $y_pin 0.3
 turn $x_vcasc $y_pin
 updown $x_vcasc $track(vcasc) $y_pin
-turn $x_vcasc $track(vcasc)
-across $lane(vcasc) $x_vcasc $track(vcasc)
-turn $lane(vcasc) $track(vcasc)
-updown $lane(vcasc) 0.15 $track(vcasc)
+to_lane vcasc $x_vcasc
 
 # Route the bias lines
 # ib_ota up the gap between the comparator and the core to the core's ib pin
@@ -293,7 +300,8 @@ foreach {name x_drive x_core} $phases {
 # Every first leg dips below its own height, and the shorter line of a pair dips deeper,
 # so that the two lines of a pair have one length
 set dip_least 0.45
-foreach {a b} {phu phu_b phf phf_b phs phs_b phd phd_b rstn rstp} {
+set pairs {phu phu_b phf phf_b phs phs_b phd phd_b rstn rstp}
+foreach {a b} $pairs {
     set extra [expr {$length($a) - $length($b)}]
     set dip($a) [expr {$dip_least + max(0.0, -$extra / 2.0)}]
     set dip($b) [expr {$dip_least + max(0.0, $extra / 2.0)}]
@@ -317,7 +325,7 @@ foreach name [array names line] {
     updown $x_pin $y_core_pin $y_lane
     set drawn($name) [expr {$length($name) + 2.0 * $dip($name)}]
 }
-foreach {a b} {phu phu_b phf phf_b phs phs_b phd phd_b rstn rstp} {
+foreach {a b} $pairs {
     puts [format "fcf_channel: %s %.2f um, %s %.2f um" $a $drawn($a) $b $drawn($b)]
 }
 
@@ -372,20 +380,11 @@ rect metal5 [expr {$x_spur - 0.8}] $strap(vss_low) [expr {$x_spur + 0.8}] $y_rai
 # Bias rails: vdd where the strap crosses, vss through a metal4 spur up to its strap
 lassign [at fcf_bias [expr {115.5 - $strap(vdd_low)}] 30.14] x_rail
 stack $x_rail $strap(vdd_low)
-lassign [at fcf_bias 15.5 -0.03] x_rail y_rail
-stack4 $x_rail $y_rail
-seg metal4 $x_rail $y_rail $x_rail $strap(vss_low) 0.6
-via45 $x_rail $strap(vss_low)
+spur {*}[at fcf_bias 15.5 -0.03] $strap(vss_low)
 
 # Sink rails through metal4 spurs, the sink having no metal4 of its own
-lassign [at fcf_sink 18.3 110.985] x_rail y_rail
-stack4 $x_rail $y_rail
-seg metal4 $x_rail $y_rail $x_rail $strap(vss_low) 0.6
-via45 $x_rail $strap(vss_low)
-lassign [at fcf_sink 15.3 117.61] x_rail y_rail
-stack4 $x_rail $y_rail
-seg metal4 $x_rail $y_rail $x_rail $strap(vdd_low) 0.6
-via45 $x_rail $strap(vdd_low)
+spur {*}[at fcf_sink 18.3 110.985] $strap(vss_low)
+spur {*}[at fcf_sink 15.3 117.61] $strap(vdd_low)
 
 # Sink vsss on its own strap
 lassign [at fcf_sink 118.07 118.41] x_pin y_pin
