@@ -63,8 +63,8 @@ echo "comparator_recovery: 1 mV decisions 4 to 30 ns after a step from either ra
 run
 
 * Recovery is the shortest step-to-strobe time from which every longer one decides
-* right. A run in which even 30 ns fails prints 40.
-let before = vector(10)
+* right. A run in which even 30 ns fails prints 40, the entry after the last.
+let before = vector(11)
 let before[0] = 4
 let before[1] = 5
 let before[2] = 6
@@ -75,6 +75,7 @@ let before[6] = 12
 let before[7] = 15
 let before[8] = 20
 let before[9] = 30
+let before[10] = 40
 meas tran supply_level find v(vdd) at=169n
 let threshold = supply_level / 2
 let recovery_low_ns = 4
@@ -83,11 +84,7 @@ let k = 0
 foreach name low_4 low_5 low_6 low_7 low_8 low_10 low_12 low_15 low_20 low_30
   meas tran level find v($name) at=169n
   if level > threshold
-    if k < 9
-      let recovery_low_ns = before[k + 1]
-    else
-      let recovery_low_ns = 40
-    end
+    let recovery_low_ns = before[k + 1]
   end
   let k = k + 1
 end
@@ -95,11 +92,7 @@ let k = 0
 foreach name high_4 high_5 high_6 high_7 high_8 high_10 high_12 high_15 high_20 high_30
   meas tran level find v($name) at=169n
   if level < threshold
-    if k < 9
-      let recovery_high_ns = before[k + 1]
-    else
-      let recovery_high_ns = 40
-    end
+    let recovery_high_ns = before[k + 1]
   end
   let k = k + 1
 end
