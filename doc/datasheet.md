@@ -219,7 +219,7 @@ The plan's limits on the wires between the leaves are met as drawn:
 | Net | Drawn | Limit | Extracted, whole net |
 |---|---|---|---|
 | `isig` | one metal3 trunk of 9.6 um from the sink's pin to the core's and a 21.7 um metal2 branch to the cascode, crossing only `vdump`, `vcasc` and `ib_sink` | at most 60 um, crossing no phase line, `strobe` or `dec` | 33.0 fF |
-| `inn` to `sum` | 0.8 um, with the core's `vss` guard lines carried round it | at most 5 um, `vss` on both sides | 38.9 fF on `sum` |
+| `inn` to `sum` | 0.8 um, with the core's `vss` guard lines carried round it | at most 5 um, `vss` on both sides | 38.8 fF on `sum` |
 | `out` | 28.3 um on metal4 to the comparator, 36.8 um to the left edge | at most 40 um to the comparator | 121 fF |
 | Phase lines | 33.8, 37.6, 42.7 and 46.5 um for the pairs of phu, phf, phs and phd, 78.2 um for `rstn` and `rstp`, each pair of one length | each complementary pair of one length | 22 to 42 fF a line |
 | `in` | the pad and its via stack | | 22.8 fF |
