@@ -108,6 +108,8 @@ Cascode sizes were tried on the schematic with the extraction's wire capacitance
 | ngspice's trtol of 7 in every channel deck moved the full-scale output of the frame bench by 0.45 mV and its sample edge by 26 ps | XSPICE lowers trtol to 1 wherever a code model is present, for a reason that holds in a bench that measures edges and settled outputs | trtol of 7 in trim and powerup alone, whose rows are residual currents |
 | A 0.5 ns step limit in the comparator bench moved its decision delay at ss_cold from 1.50 to 1.67 ns and its offset by 0.4 mV | The 1 mV decisions resolve in tens of picoseconds | The comparator bench keeps its 50 ps step |
 | `.option bypass=1` in the trim deck gave a residual of 16 uA | Devices skipped between iterations did not follow the search | Not used |
+| `make crossed` stopped at its start, and would have read missing layouts later, while `make model-parameters` ran beside it | model-parameters, datasheet-plots and datasheet-margins depended on `make layout`, which empties build/layout before it redraws | They depend on `make leaves`, which redraws only what is missing or stale |
+| `make crossed` would have taken about two hours | 150 runs one at a time | One `signoff sim` a corner with four runs at once, about 20 minutes |
 
 ## Comparator and logic
 
