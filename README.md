@@ -206,9 +206,9 @@ The model and the logic have their own targets:
 
 ## Run times
 
-One ngspice thread a run, four runs at a time (`SIGNOFF_JOBS`, 4 by default). Times are wall-clock seconds of one run (the median), taken from the file times in each run's folder of the final CI run on a clean clone on 20 Dec 2026 on 8 cores, at commit f998bfe. That `signoff run signoff/fcf.toml` took 22.5 minutes, of which the three planted faults took 182 s, and the seven configurations of the macro and the leaves took 7 minutes together. The whole of .ci/run took 28.9 minutes and **94.3 CPU minutes** (user and system time of every process it ran).
+One ngspice thread a run, four runs at a time (`SIGNOFF_JOBS`, 4 by default). Times are wall-clock seconds of one run (the median), taken from the file times in each run's folder of the final CI run on a clean clone on 20 Dec 2026 on 8 cores, at commit 27edbb4. That `signoff run signoff/fcf.toml` took 22.4 minutes, of which the three planted faults took 154 s, and the seven configurations of the macro and the leaves took 7 minutes together. The whole of .ci/run took 29.1 minutes and **97.7 CPU minutes** (user and system time of every process it ran).
 
-This misses the 70 CPU minutes that the project aims at. The same design gave identical figures in three runs on this machine that afternoon: `make test` took 71.8 CPU minutes, a CI run at 997e22f (whose later commits change only the documents) 84.6, and the final run 94.3. The trim deck took a median of 24, 32 and 33 s a run in them: this machine's speed moves by a third from one hour to the next. The channel benches are about 80% of the cost, and the trim alone 28%. No row, corner, current or mismatch sample was dropped. The runs were made shorter in these ways, each checked against the figures before it:
+This misses the 70 CPU minutes that the project aims at. The same design gave identical figures in four runs on this machine that afternoon: `make test` took 71.8 CPU minutes, and three CI runs took 84.6 (at 997e22f), 94.3 (at f998bfe) and 97.7 (the final run). The commits between them change only the documents, two layout procedures that leave the GDS unchanged, and one bench's loop that leaves its figures unchanged. The trim deck took a median of 24, 32, 33 and 35 s a run in them: this machine's speed moves by a third from one hour to the next. The channel benches are about 80% of the cost, and the trim alone 28%. No row, corner, current or mismatch sample was dropped. The runs were made shorter in these ways, each checked against the figures before it:
 
 | Change | Benches | Effect |
 |---|---|---|
@@ -222,20 +222,20 @@ This misses the 70 CPU minutes that the project aims at. The same design gave id
 
 | Bench | Runs | Seconds a run | What it runs |
 |---|---|---|---|
-| trim | 45 | 33 | Trim at 20, 65 and 110 uA at five corners, and 30 mismatch runs |
-| model | 5 | 168 | Block runs for the fit (sink, OTA gain, loop, trim window, comparator, noise, core frames), then five transistor frames |
-| frame | 5 | 93 | fcf_channel with fcf_ctrl in d_cosim: trim at 65 uA, frames of 0 and 0.8 pC, settle and reset held 400 ns |
-| inl | 5 | 63 | Nine frames from 0 to 0.8 pC |
+| trim | 45 | 35 | Trim at 20, 65 and 110 uA at five corners, and 30 mismatch runs |
+| model | 5 | 156 | Block runs for the fit (sink, OTA gain, loop, trim window, comparator, noise, core frames), then five transistor frames |
+| frame | 5 | 97 | fcf_channel with fcf_ctrl in d_cosim: trim at 65 uA, frames of 0 and 0.8 pC, settle and reset held 400 ns |
+| inl | 5 | 68 | Nine frames from 0 to 0.8 pC |
+| trim_temp | 5 | 57 | Trim at 27 C, then the residual at -20 and 85 C |
 | powerup | 5 | 51 | Supply ramp, 8 us in reset, trim at 65 uA, residual through VDUMP |
-| trim_temp | 5 | 41 | Trim at 27 C, then the residual at -20 and 85 C |
-| untrimmed | 5 | 31 | Three frames at 110 uA with neither a trim nor a code load |
-| residual | 5 | 29 | Frames with +3, 0 and -3 uA of residual |
-| step | 5 | 28 | Full-scale frame at fixed codes, settle and reset held 400 ns |
-| noise | 5 | 34 | .noise of the integrating configuration, frame weighting in Python |
-| loop | 5 | 24 | Tian probe at the inn/sum join, integrating and reset configurations |
-| flow | 1 | 243 | fcf_ctrl through the OpenROAD flow, slow and fast corners |
-| logic, logic_reset | 1 each | 9, 0.4 | fcf_ctrl in Icarus |
-| sink_step, sink_dac | 5 each | 7, 4 | Sink current after a code change, sink steps |
+| residual | 5 | 31 | Frames with +3, 0 and -3 uA of residual |
+| noise | 5 | 29 | .noise of the integrating configuration, frame weighting in Python |
+| step | 5 | 27 | Full-scale frame at fixed codes, settle and reset held 400 ns |
+| untrimmed | 5 | 24 | Three frames at 110 uA with neither a trim nor a code load |
+| loop | 5 | 19 | Tian probe at the inn/sum join, integrating and reset configurations |
+| flow | 1 | 224 | fcf_ctrl through the OpenROAD flow, slow and fast corners |
+| logic, logic_reset | 1 each | 8, 0.4 | fcf_ctrl in Icarus |
+| sink_step, sink_dac | 5 each | 7, 3 | Sink current after a code change, sink steps |
 
 `cosim_smoke` does not run in CI, because no row reads it. `make blocks` runs it.
 

@@ -103,8 +103,8 @@ Cascode sizes were tried on the schematic with the extraction's wire capacitance
 
 | Failure | Cause | Fix |
 |---|---|---|
-| The trim deck took 188 s a run with eight at a time, 45 runs a CI run | A 1 us dump sampled at 0.5 ns, a pulse-source clock whose edges cut the time step every 5 ns, the default sparse solver | A digital clock, KLU, a 3 ns step limit, the dump stopped in the first frame's reset and averaged over 200 ns, and ngspice's analog trtol. 24 to 33 s a run with four at a time, every code and residual within 1 nA |
-| The final CI run took 94.3 CPU minutes against the 70 aimed at, after the cuts above | The channel benches simulate about 520 transistors each, because the extraction keeps every finger apart, and this machine's speed moved by a third within the afternoon (71.8 and 84.6 CPU minutes for the same work in two earlier runs) | Not met. A 3 ns step limit in inl and residual moved INL by 0.01% at ss_cold for no time that the machine's own spread did not hide, and was not kept |
+| The trim deck took 188 s a run with eight at a time, 45 runs a CI run | A 1 us dump sampled at 0.5 ns, a pulse-source clock whose edges cut the time step every 5 ns, the default sparse solver | A digital clock, KLU, a 3 ns step limit, the dump stopped in the first frame's reset and averaged over 200 ns, and ngspice's analog trtol. 24 to 35 s a run with four at a time, every code and residual within 1 nA |
+| The final CI run took 97.7 CPU minutes against the 70 aimed at, after the cuts above | The channel benches simulate about 520 transistors each, because the extraction keeps every finger apart, and this machine's speed moved by a third within the afternoon (71.8, 84.6 and 94.3 CPU minutes for the same work in three earlier runs) | Not met. A 3 ns step limit in inl and residual moved INL by 0.01% at ss_cold for no time that the machine's own spread did not hide, and was not kept |
 | ngspice's trtol of 7 in every channel deck moved the full-scale output of the frame bench by 0.45 mV and its sample edge by 26 ps | XSPICE lowers trtol to 1 wherever a code model is present, for a reason that holds in a bench that measures edges and settled outputs | trtol of 7 in trim and powerup alone, whose rows are residual currents |
 | A 0.5 ns step limit in the comparator bench moved its decision delay at ss_cold from 1.50 to 1.67 ns and its offset by 0.4 mV | The 1 mV decisions resolve in tens of picoseconds | The comparator bench keeps its 50 ps step |
 | `.option bypass=1` in the trim deck gave a residual of 16 uA | Devices skipped between iterations did not follow the search | Not used |
